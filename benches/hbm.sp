@@ -28,19 +28,44 @@ Rpace pace 0 1k
 .tran 10p 1.5u 0 2n
 .control
 run
+
+* peak over the whole run, and over the first 5 ns alone
 meas tran peak_v max v(vdd)
+meas tran peak_early_v max v(vdd) from=0 to=5n
+
+* rise into the short, 10 to 90 % of its own peak
 meas tran short_peak_a max i(vsh)
 let ishort = i(vsh)
-meas tran t10 when ishort=0.122 rise=1
-meas tran t90 when ishort=1.098 rise=1
+let i10 = 0.1*short_peak_a
+let i90 = 0.9*short_peak_a
+meas tran t10 when ishort=$&i10 rise=1
+meas tran t90 when ishort=$&i90 rise=1
+
+* turn-on, from the rail passing 1 V
+* The array figure is the pin current, which includes the charging of the array's drains.
 meas tran t_rail1 when v(vdd)=1.0 rise=1
-meas tran t_gate12 when v(xdut.gate)=1.2 rise=1
 meas tran t_trig when v(xdut.xtrig.trig)=0.6 rise=1
+meas tran t_gate12 when v(xdut.gate)=1.2 rise=1
+meas tran t_array when i(vsense)=0.2 rise=1
 let short_rise_ns = (t90 - t10)*1e9
+let trig_delay_ns = (t_trig - t_rail1)*1e9
 let gate_delay_ns = (t_gate12 - t_rail1)*1e9
-let trig_ns = (t_trig - t_rail1)*1e9
-echo "short_rise_ns = $&short_rise_ns"
-echo "gate_delay_ns = $&gate_delay_ns"
-echo "trig_delay_ns = $&trig_ns"
+let array_delay_ns = (t_array - t_rail1)*1e9
+
+* A failed measure leaves no vector, so a figure is echoed only when the run reached its
+* end and its measures ran.
+let reached_end = time[length(time) - 1] ge 1.5u - 1p
+if reached_end and length(short_rise_ns) = 1
+  echo "short_rise_ns = $&short_rise_ns"
+else
+  echo "short_rise_ns = failed"
+end
+if reached_end and length(gate_delay_ns) = 1 and length(array_delay_ns) = 1 and length(trig_delay_ns) = 1
+  echo "trig_delay_ns = $&trig_delay_ns"
+  echo "gate_delay_ns = $&gate_delay_ns"
+  echo "array_delay_ns = $&array_delay_ns"
+else
+  echo "gate_delay_ns = failed"
+end
 .endc
 .end

@@ -3,4 +3,8 @@
 Xtimer VDD RC VSS rc_timer
 Xstage VDD RC TRIG VSS trigger_stage
 Xdriver VDD TRIG GATE VSS driver
+
+* wire loads, about 60 um of Metal1 and Metal2 a node
+XCRC RC VSS cparasitic c=5f
+XCTRIG TRIG VSS cparasitic c=5f
 .ends trigger

@@ -8,19 +8,23 @@ XMP1 TRIG RC VDD VDD sg13_hv_pmos w=48u l=0.45u ng=8
 XMN1 TRIG RC VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
 
 * INV_FB
-* Drives M_FB from RC with a higher trip than INV1, so M_FB stays fully driven while
-* INV1 regulates GATE near V_rel and the hold point does not move with TRIG.
-XMP2 HOLD RC VDD VDD sg13_hv_pmos w=8u l=0.45u
-XMN2 HOLD RC VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* Its trip sits 0.07 to 0.25 V above INV1's, so in an event's tail INV1 can regulate GATE
+* while M_FB stays fully driven and the latch holds.
+* strong PMOS, holds HOLD up against the divider
+XMP2 HOLD RC VDD VDD sg13_hv_pmos w=16u l=0.45u ng=2
+* weak long NMOS raises the trip
+XMN2 HOLD RC VSS VSS sg13_hv_nmos w=0.5u l=2u
 
-* onset divider, 0.6 of HOLD
-* Puts M_FB's gate near its zero-temperature-coefficient bias (about 1.0 V) at V_rel.
-* rhigh on both legs, so the ratio does not move with temperature or corner.
-XRF1 HOLD FBG VSS rhigh w=0.5u l=30u
-XRF2 FBG VSS VSS rhigh w=0.5u l=45u
+* onset divider, 0.78 of HOLD
+* M_FB's gate lands at 1.1 to 1.45 V at the release level, just above its zero-
+* temperature-coefficient bias (1.0 to 1.1 V), so thresholds and not mobility set V_rel.
+* Both legs are rhigh, so the ratio holds over temperature and corner. About 1.1 MOhm
+* keeps the load off INV_FB, and the divider draws current only while HOLD is high.
+XRF1 HOLD FBG VSS rhigh w=0.5u l=82u
+XRF2 FBG VSS VSS rhigh w=0.5u l=290u
 
 * M_FB
-* long and weak: about 12 uA at V_GS = 1.0 V against R_T's (V_rel - RC) / 50 kOhm
-XMFB RC FBG VSS VSS sg13_hv_nmos w=3u l=2u
+* long and weak: 13 to 17 uA at release against R_T's (V_rel - RC) / 50 kOhm
+XMFB RC FBG VSS VSS sg13_hv_nmos w=2u l=3u
 
 .ends trigger_stage

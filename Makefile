@@ -1,0 +1,45 @@
+# jalon-clamp benches, sweeps and checks
+
+CONFIG  := signoff/jalon_clamp.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+BENCHES := hbm hbm_fast pulse stability ramp ramp200 release hold idd leak
+CORNERS := tt weak_cold weak_hot strong_cold strong_hot
+
+.PHONY: setup test benches corners plots netlist $(BENCHES)
+
+setup: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $(PYTHON)
+
+# one bench at one corner: make hbm CORNER=weak_cold
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+benches: $(BENCHES)
+
+# every bench at every corner, outside CI
+corners:
+	for corner in $(CORNERS); do \
+	  for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
+	done
+
+netlist: setup
+	$(PYTHON) scripts/gen_array.py > cells/jalon_clamp.sp
+
+plots: setup
+	$(PYTHON) scripts/plot_hbm.py
+
+test: setup
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	exit $$status

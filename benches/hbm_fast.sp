@@ -1,0 +1,56 @@
+2 kV HBM discharge into the unpowered rail, series inductance cut for a 2 ns rise
+.include cells/trigger.sp
+.include cells/jalon_clamp.sp
+
+* HBM network: 100 pF charged by a 2 kV step, 1.5 kOhm, 1.5 uH
+* Only the series inductance differs from the hbm bench: 7.5 uH is cut to 1.5 uH, in both networks.
+Vhbm hv 0 pwl(0 0 100p 2000)
+Chbm hv n1 100p
+Rhbm n1 n2 1.5k
+Lhbm n2 rail 1.5u
+
+* rail: 20 pF core load, clamp fed through the current sense
+Cload rail 0 20p
+Vsense rail vdd 0
+Xdut vdd 0 jalon_clamp
+
+* same network into a short
+Vshort hvs 0 pwl(0 0 100p 2000)
+Cshort hvs s1 100p
+Rshort s1 s2 1.5k
+Lshort s2 s3 1.5u
+Vsh s3 0 0
+
+* 10 ps steps over the first 2 ns
+Vpace pace 0 pulse(0 1 0 5p 5p 0 10p 200)
+Rpace pace 0 1k
+
+.options method=gear reltol=1e-4
+.tran 10p 1.5u 0 2n
+.control
+run
+
+* peak over the whole run, and over the first 5 ns alone
+meas tran peak_v max v(vdd)
+meas tran peak_early_v max v(vdd) from=0 to=5n
+
+* rise into the short, 10 to 90 % of its own peak
+meas tran short_peak_a max i(vsh)
+let ishort = i(vsh)
+let i10 = 0.1*short_peak_a
+let i90 = 0.9*short_peak_a
+meas tran t10 when ishort=$&i10 rise=1
+meas tran t90 when ishort=$&i90 rise=1
+
+let short_rise_ns = (t90 - t10)*1e9
+
+* A failed measure leaves no vector, so the figure is echoed only when the run reached its
+* end and its measures ran.
+let reached_end = time[length(time) - 1] ge 1.5u - 1p
+if reached_end and length(short_rise_ns) = 1
+  echo "short_rise_ns = $&short_rise_ns"
+else
+  echo "short_rise_ns = failed"
+end
+.endc
+.end

@@ -1,0 +1,68 @@
+Falling current staircase into the unpowered rail, stability of the regulating loop
+.include cells/trigger.sp
+.include cells/jalon_clamp.sp
+
+* staircase: 1, 0.5, 0.2, 0.1, 0.05, 0.02 A, 400 ns a step, 10 ns edges
+* Each level is set through 1 kOhm with 3.3 V of headroom, as in the pulse bench.
+Vstair src 0 pwl(0 0 10n 1003.3 400n 1003.3 410n 503.3 800n 503.3 810n 203.3
++ 1200n 203.3 1210n 103.3 1600n 103.3 1610n 53.3 2000n 53.3 2010n 23.3 2400n 23.3)
+Rstair src rail 1k
+
+* rail: 20 pF core load, clamp fed through the current sense
+Cload rail 0 20p
+Vsense rail vdd 0
+Xdut vdd 0 jalon_clamp
+
+.options method=gear reltol=1e-4
+.tran 0.2n 2.4u 0 0.2n
+.control
+run
+meas tran peak_v max v(vdd)
+
+* swing over the last 200 ns of each step
+meas tran hi1 max v(vdd) from=200n to=400n
+meas tran lo1 min v(vdd) from=200n to=400n
+meas tran hi2 max v(vdd) from=600n to=800n
+meas tran lo2 min v(vdd) from=600n to=800n
+meas tran hi3 max v(vdd) from=1000n to=1200n
+meas tran lo3 min v(vdd) from=1000n to=1200n
+meas tran hi4 max v(vdd) from=1400n to=1600n
+meas tran lo4 min v(vdd) from=1400n to=1600n
+meas tran hi5 max v(vdd) from=1800n to=2000n
+meas tran lo5 min v(vdd) from=1800n to=2000n
+meas tran hi6 max v(vdd) from=2200n to=2400n
+meas tran lo6 min v(vdd) from=2200n to=2400n
+let swing_1a = hi1 - lo1
+let swing_500ma = hi2 - lo2
+let swing_200ma = hi3 - lo3
+let swing_100ma = hi4 - lo4
+let swing_50ma = hi5 - lo5
+let swing_20ma = hi6 - lo6
+
+* largest swing of the six
+let swings = vector(6)
+let swings[0] = swing_1a
+let swings[1] = swing_500ma
+let swings[2] = swing_200ma
+let swings[3] = swing_100ma
+let swings[4] = swing_50ma
+let swings[5] = swing_20ma
+let ripple_v = vecmax(swings)
+
+* A failed measure leaves no vector, so the figures are echoed only when the run reached
+* its end and every measure ran.
+let reached_end = time[length(time) - 1] ge 2.4u - 1p
+let measured = length(swing_1a) + length(swing_500ma) + length(swing_200ma) + length(swing_100ma) + length(swing_50ma) + length(swing_20ma)
+if reached_end and measured = 6
+  echo "swing_1a = $&swing_1a"
+  echo "swing_500ma = $&swing_500ma"
+  echo "swing_200ma = $&swing_200ma"
+  echo "swing_100ma = $&swing_100ma"
+  echo "swing_50ma = $&swing_50ma"
+  echo "swing_20ma = $&swing_20ma"
+  echo "ripple_v = $&ripple_v"
+else
+  echo "ripple_v = failed"
+end
+.endc
+.end
