@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 BENCHES := hbm hbm_fast pulse stability ramp ramp200 release hold idd leak
 CORNERS := tt weak_cold weak_hot strong_cold strong_hot
 
-.PHONY: setup test benches corners plots netlist $(BENCHES)
+.PHONY: setup test benches corners plots netlist cpu $(BENCHES)
 
 setup: $(PYTHON)
 
@@ -33,7 +33,8 @@ netlist: setup
 	$(PYTHON) scripts/gen_array.py > cells/jalon_clamp.sp
 
 plots: setup
-	$(PYTHON) scripts/plot_hbm.py
+	$(PYTHON) scripts/plot_bench.py hbm
+	$(PYTHON) scripts/plot_bench.py stability
 
 test: setup
 	@status=0; \
@@ -43,3 +44,7 @@ test: setup
 	echo "signoff/pending:"; cat signoff/pending; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
+
+# CPU of each bench's longest run, from the folders the last `make test` left
+cpu: setup
+	$(PYTHON) scripts/bench_cpu.py

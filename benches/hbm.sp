@@ -46,11 +46,16 @@ meas tran t90 when ishort=$&i90 rise=1
 meas tran t_rail1 when v(vdd)=1.0 rise=1
 meas tran t_trig when v(xdut.xtrig.trig)=0.6 rise=1
 meas tran t_gate12 when v(xdut.gate)=1.2 rise=1
+meas tran t_far12 when v(xdut.g44)=1.2 rise=1
 meas tran t_array when i(vsense)=0.2 rise=1
 let short_rise_ns = (t90 - t10)*1e9
 let trig_delay_ns = (t_trig - t_rail1)*1e9
 let gate_delay_ns = (t_gate12 - t_rail1)*1e9
 let array_delay_ns = (t_array - t_rail1)*1e9
+
+* GATE route: the farthest slice's gate (column 4, row 4, behind its tap) against INV3's output
+let far_gate_delay_ns = (t_far12 - t_rail1)*1e9
+let gate_skew_ps = (t_far12 - t_gate12)*1e12
 
 * A failed measure leaves no vector, so a figure is echoed only when the run reached its
 * end and its measures ran.
@@ -66,6 +71,12 @@ if reached_end and length(gate_delay_ns) = 1 and length(array_delay_ns) = 1 and 
   echo "array_delay_ns = $&array_delay_ns"
 else
   echo "gate_delay_ns = failed"
+end
+if reached_end and length(far_gate_delay_ns) = 1 and length(gate_skew_ps) = 1
+  echo "far_gate_delay_ns = $&far_gate_delay_ns"
+  echo "gate_skew_ps = $&gate_skew_ps"
+else
+  echo "gate_skew_ps = failed"
 end
 .endc
 .end

@@ -49,11 +49,14 @@ let swings[4] = swing_50ma
 let swings[5] = swing_20ma
 let ripple_v = vecmax(swings)
 
+* level of the rail on the last step, where the loop regulates just above V_rel
+meas tran level_20ma_v avg v(vdd) from=2200n to=2400n
+
 * A failed measure leaves no vector, so the figures are echoed only when the run reached
 * its end and every measure ran.
 let reached_end = time[length(time) - 1] ge 2.4u - 1p
-let measured = length(swing_1a) + length(swing_500ma) + length(swing_200ma) + length(swing_100ma) + length(swing_50ma) + length(swing_20ma)
-if reached_end and measured = 6
+let measured = length(swing_1a) + length(swing_500ma) + length(swing_200ma) + length(swing_100ma) + length(swing_50ma) + length(swing_20ma) + length(level_20ma_v)
+if reached_end and measured = 7
   echo "swing_1a = $&swing_1a"
   echo "swing_500ma = $&swing_500ma"
   echo "swing_200ma = $&swing_200ma"
@@ -61,8 +64,12 @@ if reached_end and measured = 6
   echo "swing_50ma = $&swing_50ma"
   echo "swing_20ma = $&swing_20ma"
   echo "ripple_v = $&ripple_v"
+  echo "stair_peak_v = $&peak_v"
+  echo "stair_level_v = $&level_20ma_v"
 else
   echo "ripple_v = failed"
+  echo "stair_peak_v = failed"
+  echo "stair_level_v = failed"
 end
 .endc
 .end

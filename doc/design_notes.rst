@@ -77,6 +77,57 @@ drooping nothing re-latched, so the rail reached 8.7 V in 1 us. This is the fail
 review. Lowering V_rel to 1.43 to 1.84 V (the kept option above) keeps the latch on through the 1 A pulse at
 every corner.
 
+**The loop relaxed between latch and release.** Once V_rel was low enough to hold the 1 A pulse, the
+staircase's lower steps showed a relaxation: TRIG fell through INV2's trip, INV3 emptied GATE, the rail ran up,
+and the trigger fired again by dV/dt, so the lower steps relaxed rather than settled. The cause is
+a loop with two integrators (the RC node and GATE) and INV2 and INV3 acting as a comparator between them. The
+fix was a weak regulating path beside INV3: a low-trip inverter on TRIG drives a 10 um PMOS from VDD to GATE,
+and INV2's trip was raised with a 400 um PMOS so that INV3 stays off inside the loop. An 8 um path fell back
+into relaxation at weak_cold, and a 12 um path raised the ripple.
+
+**A 4.5 pF capacitor from VDD to GATE sets the dominant pole.** With the array working into the rail, the
+capacitor makes GATE the integrator of the regulating path's current. More capacitance lifted GATE on the
+200 ns power-up ramp at strong_hot.
+
+**INV2's wide PMOS coupled TRIG up on a power-up ramp.** Its gate capacitance pulled TRIG towards the rail as
+it rose, and a power-up ramp fired the trigger. A 12.6 kOhm rppd load on TRIG holds it down. The load costs
+nothing on a powered rail, because TRIG is then low, and it also lowers INV1's gain inside the loop.
+
+**Turn-on was slow with a small INV2 NMOS.** INV3's 2000 um PMOS couples DRV up with the rail, so in the first
+nanosecond INV2's NMOS has to pull DRV down against that charge. Below 200 um the gate reached 1.2 V late.
+
+**loop_ripple is still missed.** The staircase still leaves a limit cycle of about 12.5 ns on the lower steps
+(tt, run ``signoff sim signoff/jalon_clamp.toml stability --corner tt``), with swings of 0.119 V at tt,
+0.235 V at weak_cold, 0.143 V at weak_hot, 0.107 V at strong_hot and 0.046 V at strong_cold against 0.1 V
+(schematic, from the last whole signoff run). The attempts that did not meet the row are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - A faster GATE fall through a wider INV3 NMOS
+     - Did not bring the ripple under 0.1 V at every corner.
+   * - Weaker INV3 NMOS variants
+     - The 1 A pulse ran away as described above.
+   * - Miller capacitor of 1 pF from GATE to DRV
+     - Did not bring the ripple under 0.1 V at every corner.
+   * - A 3 pF pole on DRV
+     - The power-up ramps coupled through it and fired the clamp (ramp200 peaks of 36 to 193 mA).
+   * - The VDD to GATE capacitor alone, without the regulating path
+     - The relaxation remained on the lower steps.
+   * - A 10 pF VDD to GATE capacitor with a weak pull-down NMOS
+     - A long weak pull-down never emptied GATE, so the clamp did not release on the 1.32 V rail.
+   * - A small keeper on GATE
+     - Did not bring the ripple under 0.1 V at every corner.
+   * - The weak regulating path at 8, 10 and 12 um
+     - 10 um is kept (worst ripple 0.235 V at weak_cold). 8 um relaxed at weak_cold, 12 um raised the ripple.
+
+The next step is to replace the comparator-like INV2 and INV3 inside the loop by a linear stage with a defined
+gain, or to place a zero in the regulating path, so that only GATE integrates. The row stays in
+signoff/pending until the rest of the specification is built.
+
 Benches
 -------
 
@@ -100,3 +151,7 @@ ramp ended, so both ramp benches keep 1 us of settling inside the measured windo
 the first-cut trigger the clamp never fired, so the row was met without exercising the latch. The bench now
 prints gate_peak_v, which shows the trigger firing at every corner but weak_cold. The hold bench proves the
 release level at weak_cold.
+
+**The short-circuit rise used fixed thresholds.** The network's current into a short peaks at 1.22 A, so
+thresholds set as fixed currents did not sit at 10 and 90 % of the actual pulse. The hbm bench now takes 10 and
+90 % of the measured peak (8.66 ns at tt).

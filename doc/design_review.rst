@@ -76,12 +76,16 @@ row says so.
      - With M_FB's gate on TRIG, a 1 A pulse that settles below V_rel regulates near twice V_rel, and a
        slow GATE fall cannot hold 1 A for 1 us and still release within 5 us.
      - serious
-     - M_FB is driven by its own inverter on RC (INV_FB) with a higher trip than INV1.
-     - pulse_peak, loop_ripple
+     - M_FB is driven by its own inverter on RC (INV_FB) with a higher trip than INV1, and a weak
+       regulating path holds GATE inside the loop. The rail settles near V_rel (1.73 V on the 20 mA step at
+       tt against a V_rel of 1.64 V). The loop still runs a small limit cycle, which is open.
+     - pulse_peak; project rows stair_peak and stair_level (stability bench, every corner); loop_ripple,
+       still missed and listed in signoff/pending
    * - S2
      - The GATE net from INV3 to the slices had no resistance in any netlist, so a passing peak could hide
        0.2 to 0.5 V.
      - serious
-     - Hand-computed GATE bus, gate poly and trigger supply-feed resistors in jalon_clamp.sp, with a
-       resistance budget for the GATE route.
-     - hbm_peak, pulse_peak
+     - Hand-computed GATE bus, gate poly and trigger supply-feed resistors in jalon_clamp.sp. The GATE
+       route has a budget of 2 Ohm (1.50 Ohm computed) and adds 8.6 ps to turn-on at tt.
+     - hbm_peak, pulse_peak; project row gate_route_skew (30 ps, every corner); the route budget test in
+       the netlist tests
