@@ -4,11 +4,12 @@
 * INV1
 * PMOS about 3 mA at V_SG = 2 V, so TRIG rises within the first nanosecond of an event
 XMP1 TRIG RC VDD VDD sg13_hv_pmos w=48u l=0.45u ng=8
-* NMOS sets the trip near half the rail
-XMN1 TRIG RC VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+* NMOS puts the trip just above half the rail. The loop regulates where INV1 trips, and M_FB's
+* low gain when hot turns a wider NMOS's lower trip into a level above 2.0 V at weak_hot.
+XMN1 TRIG RC VSS VSS sg13_hv_nmos w=4u l=0.45u
 
 * INV_FB
-* Its trip sits 0.07 to 0.25 V above INV1's, so in an event's tail INV1 can regulate GATE
+* Its trip sits 0.05 to 0.19 V above INV1's, so in an event's tail INV1 can regulate GATE
 * while M_FB stays fully driven and the latch holds.
 * strong PMOS, holds HOLD up against the divider
 XMP2 HOLD RC VDD VDD sg13_hv_pmos w=16u l=0.45u ng=2

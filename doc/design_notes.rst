@@ -54,7 +54,7 @@ corner alone (0.41 V), and it moves with process the same way as the clamp array
 **INV_FB tripped below INV1 at the weak corners.** The first INV_FB (8u PMOS, 0.5u NMOS at minimum length)
 tripped at 0.69 V against INV1's 0.76 V at weak_cold, because the 200 kOhm divider loaded its weak PMOS. The
 latch then let go as soon as GATE started to move. The fix was a 16u PMOS, a 0.5u/2u NMOS and a divider of
-about 1.1 MOhm, which puts INV_FB's trip 0.07 to 0.25 V above INV1's.
+about 1.1 MOhm, which put INV_FB's trip 0.07 to 0.25 V above INV1's (0.05 to 0.19 V once INV1's NMOS was halved, below).
 
 **The hold source blurred v_rel.** Through 0.2 Ohm the array's current let the regulating loop bounce the rail
 by about 0.2 V at weak_cold, and v_rel moved non-monotonically with sizing. The hold bench now uses 0.1 Ohm,
@@ -95,6 +95,15 @@ nothing on a powered rail, because TRIG is then low, and it also lowers INV1's g
 
 **Turn-on was slow with a small INV2 NMOS.** INV3's 2000 um PMOS couples DRV up with the rail, so in the first
 nanosecond INV2's NMOS has to pull DRV down against that charge. Below 200 um the gate reached 1.2 V late.
+
+**The regulating level sat above 2.0 V at weak_hot.** On the staircase's 20 mA step the rail settled at
+2.011 V at weak_hot against a release level of 1.840 V. On the latched branch the rail minus RC equals 50 kOhm
+times M_FB's current. The latch releases where that difference falls to INV_FB's threshold, while the loop
+regulates where it equals the V_SG that INV1 needs to lift the loaded TRIG to the regulating path's trip. The
+gap between the two is divided by how fast M_FB's current rises with the rail, which is about three times lower
+hot than cold, so the hot corners sat 0.14 to 0.17 V above V_rel. INV1's NMOS went from 8 um to 4 um, which
+lowers the V_SG it needs at every corner and leaves V_rel where it was, because INV1 only sees RC. The level
+at weak_hot fell to 1.961 V. INV_FB's trip now sits 0.05 to 0.19 V above INV1's, tightest at weak_cold.
 
 **loop_ripple is still missed.** The staircase still leaves a limit cycle of about 12.5 ns on the lower steps
 (tt, run ``signoff sim signoff/jalon_clamp.toml stability --corner tt``), with swings of 0.119 V at tt,

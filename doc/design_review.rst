@@ -77,8 +77,8 @@ row says so.
        slow GATE fall cannot hold 1 A for 1 us and still release within 5 us.
      - serious
      - M_FB is driven by its own inverter on RC (INV_FB) with a higher trip than INV1, and a weak
-       regulating path holds GATE inside the loop. The rail settles near V_rel (1.73 V on the 20 mA step at
-       tt against a V_rel of 1.64 V). The loop still runs a small limit cycle, which is open.
+       regulating path holds GATE inside the loop. The rail settles near V_rel (1.71 V on the 20 mA step at
+       tt against a V_rel of 1.64 V, at most 1.96 V at weak_hot). The loop still runs a small limit cycle, which is open.
      - pulse_peak; project rows stair_peak and stair_level (stability bench, every corner); loop_ripple,
        still missed and listed in signoff/pending
    * - S2
