@@ -106,9 +106,9 @@ lowers the V_SG it needs at every corner and leaves V_rel where it was, because 
 at weak_hot fell to 1.961 V. INV_FB's trip now sits 0.05 to 0.19 V above INV1's, tightest at weak_cold.
 
 **loop_ripple is still missed.** The staircase still leaves a limit cycle of about 12.5 ns on the lower steps
-(tt, run ``signoff sim signoff/jalon_clamp.toml stability --corner tt``), with swings of 0.119 V at tt,
-0.235 V at weak_cold, 0.143 V at weak_hot, 0.107 V at strong_hot and 0.046 V at strong_cold against 0.1 V
-(schematic, from the last whole signoff run). The attempts that did not meet the row are kept here.
+(tt, run ``signoff sim signoff/jalon_clamp.toml stability --corner tt``), with swings of 0.114 V at tt,
+0.218 V at weak_cold, 0.142 V at weak_hot, 0.101 V at strong_hot and 0.039 V at strong_cold against 0.1 V
+(schematic, from the whole signoff run recorded in the README). The attempts that did not meet the row are kept here.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ at weak_hot fell to 1.961 V. INV_FB's trip now sits 0.05 to 0.19 V above INV1's,
    * - A small keeper on GATE
      - Did not bring the ripple under 0.1 V at every corner.
    * - The weak regulating path at 8, 10 and 12 um
-     - 10 um is kept (worst ripple 0.235 V at weak_cold). 8 um relaxed at weak_cold, 12 um raised the ripple.
+     - 10 um is kept (worst ripple 0.235 V at weak_cold, 0.218 V after INV1's NMOS was halved). 8 um relaxed at weak_cold, 12 um raised the ripple.
 
 The next step is to replace the comparator-like INV2 and INV3 inside the loop by a linear stage with a defined
 gain, or to place a zero in the regulating path, so that only GATE integrates. The row stays in
