@@ -8,9 +8,12 @@ PYTHON  := $(VENV)/bin/python
 BENCHES := hbm hbm_fast pulse stability ramp ramp200 release hold idd leak
 CORNERS := tt weak_cold weak_hot strong_cold strong_hot
 
-.PHONY: setup test benches corners plots netlist cpu ramp200-standin $(BENCHES)
+.PHONY: tools setup test benches corners plots netlist cpu ramp200-standin $(BENCHES)
 
-setup: $(PYTHON)
+tools:
+	@bash scripts/install_tools.sh
+
+setup: tools $(PYTHON)
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -18,7 +21,7 @@ $(PYTHON): requirements.txt
 	touch $(PYTHON)
 
 # one bench at one corner: make hbm CORNER=weak_cold
-$(BENCHES):
+$(BENCHES): tools
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 benches: $(BENCHES)
@@ -62,3 +65,7 @@ ramp200-standin:
 	    { echo "ramp200 stand-in: no figure at $$corner"; status=1; }; \
 	done; \
 	exit $$status
+
+# CPU of each bench's longest run, from the folders the last `make test` left
+cpu: setup
+	$(PYTHON) scripts/bench_cpu.py

@@ -35,8 +35,8 @@ below what the array needs at V_rel, R_T pulls RC up past INV_FB's trip and the 
 
 ![2 kV HBM at tt](doc/img/hbm_tt.png)
 
-The figure above comes from the schematic (hbm bench at tt, `make plots`). The one below shows the falling
-current staircase of the stability bench from the same run, with the limit cycle that loop_ripple still
+The figure above comes from the schematic (hbm bench at tt, `make plots` on commit 8c23c9f). The one below
+shows the falling current staircase of the stability bench, made the same way, with the limit cycle that loop_ripple still
 misses.
 
 ![current staircase at tt](doc/img/stability_tt.png)
@@ -44,28 +44,30 @@ misses.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from the run `signoff run
-signoff/jalon_clamp.toml` made by `.ci/run` on a clean clone on 2026-12-24 (ramp200 from `make ramp200-standin`
-in the same run). Worst is the corner that sets the figure. Only `SIGNOFF PASS` on the last line of
-`signoff run` is signed off; this run ends in SIGNOFF OPEN, and what is open is listed in signoff/pending.
+signoff/jalon_clamp.toml` that `.ci/run` made on a clean clone of commit 8c23c9f on 2026-12-24 (ramp200 from
+`make ramp200-standin` in the same run). Later commits changed only documents, make targets and the tool
+install script, and the clean-clone CI run of the last of them gave the same figures. Worst is the corner that
+sets the figure. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. This run ends in
+SIGNOFF OPEN, and what is open is listed in signoff/pending.
 
 | Row | Figure | Limit | Worst corner | Met | Source |
 |---|---|---|---|---|---|
 | function_tt | 2.094 V | at most 3.3 V | tt | yes | schematic |
-| hbm_peak | 2.343 V | at most 3.3 V | weak_hot | yes | schematic (extracted row, pending layout) |
-| pulse_peak | 2.038 V | at most 3.3 V | weak_hot | yes | schematic (extracted row, pending layout) |
-| loop_ripple | 0.235 V | at most 0.1 V | weak_cold | no, pending | schematic |
+| hbm_peak | 2.342 V | at most 3.3 V | weak_hot | yes | schematic (the row asks for extracted; layout pending) |
+| pulse_peak | 2.038 V | at most 3.3 V | weak_hot | yes | schematic (the row asks for extracted; layout pending) |
+| loop_ripple | 0.218 V | at most 0.1 V | weak_cold | no, pending | schematic |
 | ramp_current | 0.121 mA | at most 1 mA | strong_hot, seed 5 | yes | schematic |
-| release_current | 1.5e-7 uA | at most 10 uA | weak_cold, seed 6 | yes | schematic |
+| release_current | 3.2e-7 uA | at most 10 uA | weak_cold, seed 7 | yes | schematic |
 | idd_tt | 1.8e-4 uA | at most 1 uA | tt | yes | schematic |
 | leak_hot | 0.357 uA | at most 20 uA | strong_hot | yes | schematic |
 | model_agreement | not measured | at most 5 % | | no, pending (model not built) | |
-| ramp200_current (stretch) | 1.061 mA | at most 1 mA | strong_hot | no, pending (tool) | schematic, stand-in |
+| ramp200_current (stretch) | 1.062 mA | at most 1 mA | strong_hot | no, pending (tool) | schematic, stand-in |
 | hbm_peak_3v0 (stretch) | 2.094 V | at most 3.0 V | tt | yes | schematic |
 | hold_window | 1.430 to 1.840 V | 1.32 to 2.0 V | strong_hot | yes | schematic |
-| hbm_short_rise | 8.66 ns | 2 to 10 ns | tt | yes | schematic |
-| hbm_fast_peak (stretch) | 3.105 V | at most 3.3 V | weak_hot | yes | schematic |
-| stair_peak | 3.143 V | at most 3.3 V | weak_cold | yes | schematic |
-| stair_level | 2.011 V | at most 2.0 V | weak_hot | no, pending | schematic |
+| hbm_short_rise | 8.64 ns | 2 to 10 ns | tt | yes | schematic |
+| hbm_fast_peak (stretch) | 3.104 V | at most 3.3 V | weak_hot | yes | schematic |
+| stair_peak | 3.024 V | at most 3.3 V | weak_hot | yes | schematic |
+| stair_level | 1.961 V | at most 2.0 V | weak_hot | yes | schematic |
 | gate_route_skew | 17.6 ps | at most 30 ps | strong_hot | yes | schematic |
 
 The planted fault (M_FB at minimum length, `tests/faults/mfb_min_length.patch`) latches the clamp on a 1.2 V
@@ -76,30 +78,47 @@ corner, so `signoff run` does not measure it. Until the lock's owner adds one, `
 bench one corner at a time and prints its figures, and a corner without a figure fails `make test`.
 
 The turn-on budget of the plan (GATE at 1.2 V within 0.3 ns of the rail passing 1 V at weak_cold) is missed:
-GATE takes 0.357 ns at weak_cold, 0.390 ns at tt and up to 1.39 ns at strong_cold. The array carries 0.2 A
+GATE takes 0.357 ns at weak_cold, 0.389 ns at tt and up to 1.39 ns at strong_cold. The array carries 0.2 A
 within 0.31 to 0.38 ns at every corner, and hbm_peak holds with 0.95 V or more to spare.
 
 ## Set-up and commands
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice and the IHP SG13G2
-kit under `$PDK_ROOT`. Python packages come from requirements.txt into build/venv.
+The project needs `signoff`, the sign-off command, installed on the machine, and the IHP SG13G2 kit under
+`$PDK_ROOT`. Both commands below first install ngspice, make and python3-venv with apt where they are missing
+(`scripts/install_tools.sh`), and `make test` puts the Python packages of requirements.txt into build/venv.
 
 ```
 make hbm        # the HBM bench at tt
 make test       # signoff run on every configuration in signoff/, the ramp200 stand-in, pending list, pytest
 ```
 
-`make BENCH CORNER=name` runs one bench at one corner (hbm, hbm_fast, pulse, stability, ramp, ramp200,
-release, hold, idd, leak). `make plots` redraws the figures, `make netlist` regenerates cells/jalon_clamp.sp,
-and `make cpu` reruns every run that the last `make test` left, one at a time, to measure its CPU time.
-CI (`.ci/run`) installs ngspice, make and python3-venv where they are missing and calls `make test`.
+`make test` fails on SIGNOFF FAIL or a failed test. `make BENCH CORNER=name` runs one bench at one corner
+(hbm, hbm_fast, pulse, stability, ramp, ramp200, release, hold, idd, leak), and exits 1 when that bench misses
+a row. `make plots` redraws the figures, `make netlist` regenerates cells/jalon_clamp.sp, and `make cpu` reruns
+every run that the last `make test` left, one at a time, to measure its CPU time. CI (`.ci/run`) runs the same
+install script and then `make test`.
 
 ## CPU time
 
-Measured with `make cpu` after the run above, each run alone on one thread. Budget: a release run at most
-100 s, the whole signoff run at most 25 minutes on 8 cores.
+Measured with `scripts/bench_cpu.py` (`make cpu`) on the folders of the run above, each run alone on one
+thread. Budget: a release run at most 100 s, the whole signoff run at most 25 minutes on 8 cores.
 
-CPU_TABLE
+| Bench | Longest run | CPU (s) |
+|---|---|---|
+| hbm | weak_hot | 2.0 |
+| hbm_fast | weak_hot | 2.0 |
+| pulse | weak_cold | 4.6 |
+| stability | weak_cold | 11.1 |
+| ramp | weak_hot, seed 9 | 0.9 |
+| ramp200 (stand-in) | weak_hot | 0.9 |
+| release | strong_cold, seed 9 | 4.7 |
+| hold | strong_hot | 2.6 |
+| idd | tt | 0.5 |
+| leak | strong_hot | 0.5 |
+
+The 127 runs of `signoff run` take 250 s of CPU in all, and the planted fault adds one idd run. On 8 cores
+the whole `.ci/run` took 51 s of wall time (4 min 6 s of CPU, with the Python set-up and the ramp200
+stand-in), well inside both budgets.
 
 ## Documents
 
