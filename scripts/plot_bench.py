@@ -38,49 +38,41 @@ def run_bench(bench, corner, probes):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(len(probes))]
 
 
-def plot_hbm(corner, out):
-    time, (rail, gate, short) = run_bench("hbm", corner, ["v(vdd)", "v(xdut.gate)", "i(vsh)"])
+def draw(bench, corner, probes, windows, right_label, title, limit=None):
+    """Rail and GATE on the left axis and one current on the right, in two windows of the run."""
+    time, (rail, gate, current) = run_bench(bench, corner, probes)
     time_ns = time * 1e9
 
-    figure, (first, whole) = plt.subplots(1, 2, figsize=(9, 3.4))
-    for axis, stop in ((first, 5.0), (whole, 1500.0)):
-        window = time_ns <= stop
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
+    for axis, (start, stop, name) in zip(axes, windows):
+        window = (time_ns >= start) & (time_ns <= stop)
         axis.plot(time_ns[window], rail[window], label="rail (VDD)")
         axis.plot(time_ns[window], gate[window], label="GATE")
-        axis.axhline(3.3, color="grey", linestyle=":", linewidth=1)
+        if limit is not None:
+            axis.axhline(limit, color="grey", linestyle=":", linewidth=1)
         axis.set_xlabel("time (ns)")
         axis.set_ylabel("V")
-        current = axis.twinx()
-        current.plot(time_ns[window], short[window], color="tab:red", linewidth=0.8)
-        current.set_ylabel("network into a short (A)", color="tab:red")
-    first.set_title("first 5 ns")
-    whole.set_title("whole run")
-    first.legend(loc="lower right", fontsize=7)
-    figure.suptitle(f"2 kV HBM, schematic, corner {corner} (make plots)", fontsize=9)
+        axis.set_title(name)
+        right = axis.twinx()
+        right.plot(time_ns[window], current[window], color="tab:red", linewidth=0.8)
+        right.set_ylabel(right_label, color="tab:red")
+    axes[0].legend(loc="lower right", fontsize=7)
+    figure.suptitle(f"{title}, schematic, corner {corner} (make plots)", fontsize=9)
     figure.tight_layout()
+    return figure
+
+
+def plot_hbm(corner, out):
+    figure = draw("hbm", corner, ["v(vdd)", "v(xdut.gate)", "i(vsh)"],
+                  [(0.0, 5.0, "first 5 ns"), (0.0, 1500.0, "whole run")],
+                  "network into a short (A)", "2 kV HBM", limit=3.3)
     figure.savefig(ROOT / out, dpi=90)
 
 
 def plot_stability(corner, out):
-    time, (rail, gate, current) = run_bench("stability", corner,
-                                            ["v(vdd)", "v(xdut.gate)", "i(vsense)"])
-    time_ns = time * 1e9
-
-    figure, (whole, tail) = plt.subplots(1, 2, figsize=(9, 3.4))
-    for axis, start, stop in ((whole, 0.0, 2400.0), (tail, 2300.0, 2400.0)):
-        window = (time_ns >= start) & (time_ns <= stop)
-        axis.plot(time_ns[window], rail[window], label="rail (VDD)")
-        axis.plot(time_ns[window], gate[window], label="GATE")
-        axis.set_xlabel("time (ns)")
-        axis.set_ylabel("V")
-        clamp = axis.twinx()
-        clamp.plot(time_ns[window], current[window], color="tab:red", linewidth=0.8)
-        clamp.set_ylabel("clamp current (A)", color="tab:red")
-    whole.set_title("staircase, 1 A down to 20 mA")
-    tail.set_title("last 100 ns, 20 mA step")
-    whole.legend(loc="upper right", fontsize=7)
-    figure.suptitle(f"falling current staircase, schematic, corner {corner} (make plots)", fontsize=9)
-    figure.tight_layout()
+    figure = draw("stability", corner, ["v(vdd)", "v(xdut.gate)", "i(vsense)"],
+                  [(0.0, 2400.0, "staircase, 1 A down to 20 mA"), (2300.0, 2400.0, "last 100 ns, 20 mA step")],
+                  "clamp current (A)", "falling current staircase")
     figure.savefig(ROOT / out, dpi=90)
 
 

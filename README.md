@@ -35,7 +35,7 @@ below what the array needs at V_rel, R_T pulls RC up past INV_FB's trip and the 
 
 ![2 kV HBM at tt](doc/img/hbm_tt.png)
 
-The figure above comes from the schematic (hbm bench at tt, `make plots` on commit 8c23c9f). The one below
+The figure above comes from the schematic (hbm bench at tt, `make plots`, with the cells of the results run below). The one below
 shows the falling current staircase of the stability bench, made the same way, with the limit cycle that loop_ripple still
 misses.
 
