@@ -48,35 +48,31 @@ class Path:
         return sum(ohms * tc1 for _, ohms, tc1 in self.parts) / self.ohms
 
 
-def slice_drain():
+def slice_terminal(name, stripes, crossings, top_islands):
+    """Drain or source of one slice, from its diffusion stripes up to the top metal."""
     path = Path()
-    drains = FINGERS // 2
-    path.add("contacts, 9 drain stripes x 70", CONTACT_SD / (drains * 70), TC1["M1"])
-    # M1 stripe 0.6 um wide between drain straps 5 um apart, fed from both ends
+    path.add(f"contacts, {stripes} {name} stripes x 70", CONTACT_SD / (stripes * 70), TC1["M1"])
+    # M1 stripe 0.6 um wide between straps 5 um apart, fed from both ends
     segment = 5.0 / 0.6 * SHEET["M1"] / 12
-    path.add("Metal1 stripes, 5 um segments fed from both ends", segment / 5 / drains, TC1["M1"])
-    path.add("Via1, 5 a crossing x 45 crossings", VIA / (5 * 45), TC1["Mx"])
+    path.add("Metal1 stripes, 5 um segments fed from both ends", segment / 5 / stripes, TC1["M1"])
+    path.add(f"Via1, 5 a crossing x {crossings} crossings", VIA / (5 * crossings), TC1["Mx"])
     path.add("Via2 to Via4, 200 a strap x 5 straps, 3 levels", 3 * VIA / 1000, TC1["Mx"])
     # four stacked 2 um straps carry the current about 6 um sideways to the TopMetal1 islands
     strap = 6.0 / 2.0 * SHEET["Mx"] / 4 / 2
     path.add("Metal2 to Metal5 straps, sideways", strap / 5, TC1["Mx"])
     path.add("TopVia1, 8 a strap x 5 straps", TOPVIA1 / 40, TC1["TM1"])
-    path.add("TopVia2, 12 an island x 2 islands", TOPVIA2 / 24, TC1["TM2"])
+    if top_islands:
+        path.add(f"TopVia2, 12 an island x {top_islands} islands", TOPVIA2 / (12 * top_islands), TC1["TM2"])
     return path
+
+
+def slice_drain():
+    return slice_terminal("drain", FINGERS // 2, 45, top_islands=2)
 
 
 def slice_source():
-    path = Path()
-    sources = FINGERS // 2 + 1
-    path.add("contacts, 10 source stripes x 70", CONTACT_SD / (sources * 70), TC1["M1"])
-    segment = 5.0 / 0.6 * SHEET["M1"] / 12
-    path.add("Metal1 stripes, 5 um segments fed from both ends", segment / 5 / sources, TC1["M1"])
-    path.add("Via1, 5 a crossing x 50 crossings", VIA / (5 * 50), TC1["Mx"])
-    path.add("Via2 to Via4, 200 a strap x 5 straps, 3 levels", 3 * VIA / 1000, TC1["Mx"])
-    strap = 6.0 / 2.0 * SHEET["Mx"] / 4 / 2
-    path.add("Metal2 to Metal5 straps, sideways", strap / 5, TC1["Mx"])
-    path.add("TopVia1, 8 a strap x 5 straps", TOPVIA1 / 40, TC1["TM1"])
-    return path
+    # sources stop on the TopMetal1 stripes of the VSS bus
+    return slice_terminal("source", FINGERS // 2 + 1, 50, top_islands=0)
 
 
 def slice_gate():
