@@ -36,7 +36,8 @@ def main():
 
     longest = {}
     total = 0.0
-    for run_sp in sorted(spec.glob("*/*/run.sp")):
+    runs = sorted(spec.glob("*/*/run.sp"))
+    for run_sp in runs:
         bench, run = run_sp.parent.parent.name, run_sp.parent.name
         seconds = cpu_seconds(run_sp.parent, spiceinit)
         total += seconds
@@ -49,7 +50,7 @@ def main():
     print("|---|---|---|")
     for bench, (run, seconds) in sorted(longest.items()):
         print(f"| {bench} | {run} | {seconds:.1f} |")
-    print(f"\nall {sum(1 for _ in spec.glob('*/*/run.sp'))} runs: {total:.0f} s of CPU")
+    print(f"\nall {len(runs)} runs: {total:.0f} s of CPU")
 
 
 if __name__ == "__main__":

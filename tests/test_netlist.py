@@ -51,7 +51,7 @@ def route_resistance(text, start, end):
 
 
 def test_gate_route_within_budget():
-    """Second review, case 2: INV3's output to the farthest slice gate stays within 2 Ohm at 27 C."""
+    """Second review, case 2: INV3's output to the farthest slice's tap stays within 2 Ohm at 27 C."""
     text = (ROOT / "cells/jalon_clamp.sp").read_text()
     match = re.search(r"GATE route, INV3 to the farthest tap: ([0-9.]+) Ohm \(budget ([0-9.]+) Ohm\)", text)
     assert match, "GATE route line missing from the generated netlist"
