@@ -45,8 +45,9 @@ misses.
 
 Every figure below comes from the schematic (no layout is drawn yet), from the run `signoff run
 signoff/jalon_clamp.toml` that `.ci/run` made on a clean clone of commit 8c23c9f on 2026-12-24 (ramp200 from
-`make ramp200-standin` in the same run). Later commits changed only documents, make targets and the tool
-install script, and the clean-clone CI run of the last of them gave the same figures. Worst is the corner that
+`make ramp200-standin` in the same run). Later commits changed only documents, scripts (the generated
+netlist is unchanged), make targets and the tool install script, and the clean-clone CI run of the last of them
+gave the same figures. Worst is the corner that
 sets the figure. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. This run ends in
 SIGNOFF OPEN, and what is open is listed in signoff/pending.
 
