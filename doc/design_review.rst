@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a
 failing case that they worked through by hand, with its severity, the fix that was taken and the test or
 run that covers it. S1 and S2 come from a second reading of the plan. Where a part is not built yet the
-row says so.
+row says so. Measured figures in the fix column come from the schematic, in the signoff run whose results
+table is in the README.
 
 .. list-table::
    :header-rows: 1
