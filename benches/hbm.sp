@@ -46,7 +46,7 @@ meas tran t90 when ishort=$&i90 rise=1
 meas tran t_rail1 when v(vdd)=1.0 rise=1
 meas tran t_trig when v(xdut.xtrig.trig)=0.6 rise=1
 meas tran t_gate12 when v(xdut.gate)=1.2 rise=1
-meas tran t_far12 when v(xdut.g44)=1.2 rise=1
+meas tran t_far12 when v(xdut.xarray.g44)=1.2 rise=1
 meas tran t_array when i(vsense)=0.2 rise=1
 let short_rise_ns = (t90 - t10)*1e9
 let trig_delay_ns = (t_trig - t_rail1)*1e9

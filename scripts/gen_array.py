@@ -191,6 +191,12 @@ lines = [
     "Xtrig VDDT GATE VSST trigger",
     f"XRFEEDVDD VDD VDDT Rparasitic R={feed.ohms:.4f} TC1={tc(feed.tc1)}",
     f"XRFEEDVSS VSST VSS Rparasitic R={feed.ohms:.4f} TC1={tc(feed.tc1)}",
+    "Xarray VDD GATE VSS jalon_array",
+    "",
+    ".ends jalon_clamp",
+    "",
+    "* array with its buses and GATE route; the loop bench breaks GATE between trigger and array",
+    ".subckt jalon_array VDD GATE VSS",
     "",
     "* GATE wire load: trunk and branches, about 2700 um2 of Metal3 at 68 aF/um2 plus fringe",
     "XCGATE GATE VSS cparasitic c=0.22p",
@@ -225,5 +231,5 @@ for column in range(1, COLUMNS + 1):
         lines.append(f"XRG{name} GB{name} G{name} Rparasitic R={gate.ohms:.3f} TC1={tc(gate.tc1)}")
         lines.append(f"X{name} D{name} G{name} S{name} clamp_slice")
 
-lines += ["", ".ends jalon_clamp"]
+lines += ["", ".ends jalon_array"]
 print("\n".join(lines))
