@@ -4,11 +4,13 @@ CONFIG  := signoff/jalon_clamp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 VENV    := build/venv
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LEAVES  := $(basename $(notdir $(filter-out layout/kit.py,$(wildcard layout/*.py))))
 PYTHON  := $(VENV)/bin/python
 BENCHES := hbm hbm_fast pulse stability ramp ramp200 release hold idd leak
 CORNERS := tt weak_cold weak_hot strong_cold strong_hot
 
-.PHONY: tools setup test benches corners plots netlist cpu $(BENCHES)
+.PHONY: tools setup test layout benches corners plots netlist cpu $(BENCHES)
 
 tools:
 	@bash scripts/install_tools.sh
@@ -32,6 +34,14 @@ corners:
 	  for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
 	done
 
+# each drawn leaf to build/gds/LEAF.gds, one script a leaf
+layout:
+	@mkdir -p build/gds
+	@for leaf in $(LEAVES); do \
+	  echo "layout $$leaf"; \
+	  $(KLAYOUT_PYTHON) layout/$$leaf.py build/gds/$$leaf.gds || exit 1; \
+	done
+
 netlist: setup
 	$(PYTHON) scripts/gen_array.py > cells/jalon_clamp.sp
 
@@ -39,7 +49,7 @@ plots: setup
 	$(PYTHON) scripts/plot_bench.py hbm
 	$(PYTHON) scripts/plot_bench.py stability
 
-test: setup
+test: setup layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
