@@ -1,10 +1,14 @@
-2 kV HBM on a rail held at 1.32 V through 1 Ohm, then release
+2 kV HBM on a rail held at 1.32 V through 1 Ohm and 5 nH, then release
 .include cells/trigger.sp
 .include cells/jalon_clamp.sp
 
-* supply: 1.32 V through 1 Ohm, ramped in 1 us
+* supply: 1.32 V through 1 Ohm and a bond wire's 5 nH, ramped in 1 us
+* Through 1 Ohm alone the supply took most of the event at weak_cold and the trigger never
+* fired, so the row passed without the latch being set; the wire's inductance holds the
+* supply's share off for the first nanoseconds.
 Vsup sup 0 pwl(0 0 1u 1.32)
-Rsup sup rail 1
+Rsup sup sw 1
+Lsup sw rail 5n
 
 * HBM network: 100 pF charged by a 2 kV step at 3 us, 1.5 kOhm, 7.5 uH
 Vhbm hv 0 pwl(0 0 3u 0 3.0001u 2000)
@@ -33,7 +37,7 @@ meas tran ipre_early avg ipin from=2u to=2.5u
 
 * event: rail peak, whether GATE rose, and whether it is down at the end
 meas tran vpeak_v max v(vdd) from=3u to=3.5u
-meas tran gate_peak_v max v(xdut.gate) from=3u to=8.2u
+meas tran gpeak max v(xdut.gate) from=3u to=8.2u
 meas tran gate_end_v find v(xdut.gate) at=8.2u
 
 * from 5 us after the event to the end
@@ -53,6 +57,12 @@ if reached_end and length(iclamp_ua) = 1 and settled
   echo "iclamp_ua = $&iclamp_ua"
 else
   echo "iclamp_ua = failed"
+end
+let gate_peak_v = gpeak
+if reached_end and length(gate_peak_v) = 1
+  echo "gate_peak_v = $&gate_peak_v"
+else
+  echo "gate_peak_v = failed"
 end
 if reached_end and length(ileak_pre_ua) = 1
   echo "ileak_pre_ua = $&ileak_pre_ua"
