@@ -10,7 +10,7 @@ PYTHON  := $(VENV)/bin/python
 BENCHES := hbm hbm_fast pulse stability ramp ramp200 release hold idd leak
 CORNERS := tt weak_cold weak_hot strong_cold strong_hot
 
-.PHONY: tools setup test layout benches corners plots netlist cpu $(BENCHES)
+.PHONY: tools setup test layout benches corners crossings plots netlist cpu $(BENCHES)
 
 tools:
 	@bash scripts/install_tools.sh
@@ -41,6 +41,18 @@ layout:
 	  echo "layout $$leaf"; \
 	  $(KLAYOUT_PYTHON) layout/$$leaf.py build/gds/$$leaf.gds || exit 1; \
 	done
+
+# each block's bench once at the crossings of the ranges, outside CI; misses are recorded too
+CROSSINGS := ss_wcs_cold ff_bcs_hot sf_wcs_hot fs_wcs_hot ff_hot_low ss_cold_high
+CROSSING_BENCHES := timer hold stability hbm hbm_levels pulse ramp ramp200 release idd leak
+crossings: tools
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 2 -j 4 \
+	    --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1; \
+	  tail -n 3 build/crossings.$$corner.log; \
+	done
+	python3 scripts/crossings_table.py build/crossings > doc/crossings.rst
 
 netlist: setup
 	$(PYTHON) scripts/gen_array.py > cells/jalon_clamp.sp
