@@ -4,6 +4,13 @@
 # Sheet and via resistance and TC1 are the process specification's (sections 2.13 and 2.14).
 # It gives no TC1 for contacts and vias, so they take the TC1 of the metal above them.
 # Gate poly takes the TC1 of the kit's salicided poly resistor (rsil).
+#
+# python3 scripts/gen_array.py > cells/jalon_clamp.sp          the array netlist
+# python3 scripts/gen_array.py --bus-gds build/gds/array_bus.gds the bus rectangles, for scripts/layout_rules.py
+import argparse
+import importlib.util
+import pathlib
+import sys
 
 SHEET = {"M1": 0.110, "Mx": 0.088, "TM1": 0.018, "TM2": 0.011, "poly": 7.0}
 TC1 = {"M1": 3400e-6, "Mx": 3500e-6, "TM1": 3700e-6, "TM2": 3800e-6, "poly": 3100e-6}
@@ -15,15 +22,28 @@ TOPVIA2 = 1.1
 HOT = 125.0
 NOMINAL = 27.0
 
-# floor plan: 4 columns by 4 rows of slices, pins along the lower edge
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+_spec = importlib.util.spec_from_file_location("clamp_slice_plan", ROOT / "layout" / "clamp_slice.py")
+SLICE = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(SLICE)
+
+# floor plan: 4 columns by 4 rows of slice tiles that abut, pins along the lower edge.
+# The slice's geometry and its contact and via counts are imported from the drawing script,
+# layout/clamp_slice.py (its plan is plain Python; the counts are those of the drawn shapes).
 COLUMNS = 4
 ROWS = 4
-COLUMN_PITCH = 22.0
-ROW_PITCH = 29.0
-FINGERS = 18
-FINGER_WIDTH = 25.0
-GATE_LENGTH = 0.5
-SLICE_SPAN = 16.5
+COLUMN_PITCH = SLICE.TILE_W
+ROW_PITCH = SLICE.TILE_H
+FINGERS = SLICE.FINGERS
+FINGER_WIDTH = SLICE.FINGER_W
+GATE_LENGTH = SLICE.GATE_L
+COUNT = SLICE.COUNTS
+FINGER_TM2 = SLICE.VDD_FINGER[1] - SLICE.VDD_FINGER[0]     # TopMetal2 finger and TopMetal1 strip width
+TM2_GAP = 5.0           # TM2.bR: 5 um beside lines wider than 5 um over a run above 50 um
+HEADER = 10.0           # VDD and VSS TopMetal2 headers along the lower edge
+FINGER_END_GAP = 2.0    # VSS fingers end this far above the VDD header (TM2.b)
+TRUNK_WIDTH = 10.0      # GATE trunk, Metal3 and Metal4, under the VDD header
+BRANCH_WIDTH = SLICE.CHANNEL[1] - SLICE.CHANNEL[0]
 
 
 def parallel(*values):
@@ -48,41 +68,65 @@ class Path:
         return sum(ohms * tc1 for _, ohms, tc1 in self.parts) / self.ohms
 
 
-def slice_terminal(name, stripes, crossings, top_islands):
-    """Drain or source of one slice, from its diffusion stripes up to the top metal."""
+def sideways(strip):
+    """Strap stack resistance from the fingers beyond a TopMetal1 strip's vias to the strip.
+
+    The strap current is spread evenly over the fingers' span; the part beyond the strip's outer
+    TopVia1 runs along the strap to it. A line of length b loaded evenly along a span of length L
+    dissipates as r b^3 / (3 L^2) would at the strap's whole current.
+    """
+    span = (SLICE.X_D, SLICE.X_D + SLICE.ACTIV_W)
+    reach = (strip[0] + SLICE.TV1_TM1_ENC, strip[1] - SLICE.TV1_TM1_ENC)
+    beyond = max(0.0, span[1] - reach[1]) ** 3 + max(0.0, reach[0] - span[0]) ** 3
+    # Metal2 to Metal5 stacked, each STRAP um wide
+    r_um = SHEET["Mx"] / SLICE.STRAP / 4
+    return r_um * beyond / (3 * SLICE.ACTIV_W ** 2)
+
+
+def slice_terminal(name):
+    """Drain or source of one slice, from its diffusion stripes up to its TopMetal2 finger."""
+    stripes = COUNT[f"{name}_stripes"]
+    contacts = stripes * COUNT["sd_contacts_per_stripe"]
+    straps = COUNT["straps_per_terminal"]
+    strip = SLICE.VDD_FINGER if name == "drain" else SLICE.VSS_FINGER
     path = Path()
-    path.add(f"contacts, {stripes} {name} stripes x 70", CONTACT_SD / (stripes * 70), TC1["M1"])
-    # M1 stripe 0.6 um wide between straps 5 um apart, fed from both ends
-    segment = 5.0 / 0.6 * SHEET["M1"] / 12
-    path.add("Metal1 stripes, 5 um segments fed from both ends", segment / 5 / stripes, TC1["M1"])
-    path.add(f"Via1, 5 a crossing x {crossings} crossings", VIA / (5 * crossings), TC1["Mx"])
-    path.add("Via2 to Via4, 200 a strap x 5 straps, 3 levels", 3 * VIA / 1000, TC1["Mx"])
-    # four stacked 2 um straps carry the current about 6 um sideways to the TopMetal1 islands
-    strap = 6.0 / 2.0 * SHEET["Mx"] / 4 / 2
-    path.add("Metal2 to Metal5 straps, sideways", strap / 5, TC1["Mx"])
-    path.add("TopVia1, 8 a strap x 5 straps", TOPVIA1 / 40, TC1["TM1"])
-    if top_islands:
-        path.add(f"TopVia2, 12 an island x {top_islands} islands", TOPVIA2 / (12 * top_islands), TC1["TM2"])
+    path.add(f"contacts, {stripes} {name} stripes x {COUNT['sd_contacts_per_stripe']}",
+             CONTACT_SD / contacts, TC1["M1"])
+    # Metal1 stripes between two straps of the same terminal, fed from both ends, evenly loaded
+    gap = 2 * SLICE.STRAP_PITCH
+    segment = gap / SLICE.SD_WIDE * SHEET["M1"] / 12
+    path.add(f"Metal1 stripes, {gap:.2f} um segments fed from both ends", segment / straps / stripes, TC1["M1"])
+    path.add(f"Via1, {COUNT[name + '_via1']}", VIA / COUNT[f"{name}_via1"], TC1["Mx"])
+    vias = [COUNT[f"{name}_via{level}"] for level in (2, 3, 4)]
+    path.add(f"Via2 to Via4, {vias[0]} a level", sum(VIA / n for n in vias), TC1["Mx"])
+    path.add(f"Metal2 to Metal5 straps, {straps}, sideways to the strip", sideways(strip) / straps, TC1["Mx"])
+    path.add(f"TopVia1, {COUNT[name + '_topvia1']}", TOPVIA1 / COUNT[f"{name}_topvia1"], TC1["TM1"])
+    path.add(f"TopVia2, {COUNT[name + '_topvia2']}", TOPVIA2 / COUNT[f"{name}_topvia2"], TC1["TM2"])
     return path
 
 
 def slice_drain():
-    return slice_terminal("drain", FINGERS // 2, 45, top_islands=2)
+    return slice_terminal("drain")
 
 
 def slice_source():
-    # sources stop on the TopMetal1 stripes of the VSS bus
-    return slice_terminal("source", FINGERS // 2 + 1, 50, top_islands=0)
+    return slice_terminal("source")
 
 
 def slice_gate():
     path = Path()
-    path.add("Via2 at the branch, 18 a strap x 2 straps", VIA / 36, TC1["Mx"])
-    # Metal2 strap along each end of the fingers, 1 um wide, fed from one end
-    strap = SLICE_SPAN / 1.0 * SHEET["Mx"] / 3
-    path.add("Metal2 gate straps, two, fed from one end", strap / 2, TC1["Mx"])
-    path.add("Via1 at the poly heads, 4 a finger", VIA / 4 / FINGERS, TC1["Mx"])
-    path.add("poly contacts, 4 a finger", CONTACT_POLY / 4 / FINGERS, TC1["M1"])
+    path.add(f"Via2 at the branch, {COUNT['gate_via2']}", VIA / COUNT["gate_via2"], TC1["Mx"])
+    # the Metal2 spine takes Via2 along its length and feeds the two gate straps at its ends
+    spine_w = SLICE.SPINE[1] - SLICE.SPINE[0]
+    half = (SLICE.FINGER_W + 2.5) / 2
+    path.add("Metal2 spine, fed along its length, out at both ends", half / spine_w * SHEET["Mx"] / 3 / 2,
+             TC1["Mx"])
+    # each 1 um Metal2 gate strap is fed from the spine and loaded evenly by Via1 over the poly bar
+    lead = SLICE.SPINE[0] - (SLICE.X_D + SLICE.ACTIV_W)
+    strap = (lead + SLICE.ACTIV_W / 3) / 1.0 * SHEET["Mx"]
+    path.add("Metal2 gate straps, two, fed from the spine", strap / 2, TC1["Mx"])
+    path.add(f"Via1 at the poly bars, {COUNT['gate_via1']}", VIA / COUNT["gate_via1"], TC1["Mx"])
+    path.add(f"poly contacts, {COUNT['poly_contacts']}", CONTACT_POLY / COUNT["poly_contacts"], TC1["M1"])
     finger = FINGER_WIDTH / GATE_LENGTH * SHEET["poly"] / 12
     path.add("gate poly, 50 squares a finger contacted at both ends", finger / FINGERS, TC1["poly"])
     return path
@@ -92,17 +136,21 @@ def hot(ohms, tc1):
     return ohms * (1 + tc1 * (HOT - NOMINAL))
 
 
-# buses: TopMetal2 fingers for both rails, TopMetal1 stripes beside them on VSS
-vdd_row = ROW_PITCH / (COLUMNS * 9.0) * SHEET["TM2"]
-vss_tm2 = ROW_PITCH / (COLUMNS * 9.0) * SHEET["TM2"]
-vss_tm1 = ROW_PITCH / (COLUMNS * 2 * 2.5) * SHEET["TM1"]
-vss_row = parallel(vss_tm2, vss_tm1)
-vss_tc1 = (vss_row / vss_tm2) * TC1["TM2"] + (vss_row / vss_tm1) * TC1["TM1"]
+# buses: a TopMetal2 finger over a TopMetal1 strip, both FINGER_TM2 wide, a rail a column.
+# VDD fingers join a TopMetal2 header along the lower edge; VSS fingers end above it and their
+# TopMetal1 strips pass under it to the VSS header below.
+bus_tm2 = ROW_PITCH / (COLUMNS * FINGER_TM2) * SHEET["TM2"]
+bus_tm1 = ROW_PITCH / (COLUMNS * FINGER_TM2) * SHEET["TM1"]
+vdd_row = parallel(bus_tm2, bus_tm1)
+vdd_tc1 = (vdd_row / bus_tm2) * TC1["TM2"] + (vdd_row / bus_tm1) * TC1["TM1"]
+vss_row, vss_tc1 = vdd_row, vdd_tc1
+crossing = FINGER_END_GAP + HEADER + TM2_GAP + HEADER / 2
+vss_cross = crossing / (COLUMNS * FINGER_TM2) * SHEET["TM1"]
 
-# GATE: Metal3 and Metal4 stacked, a 10 um trunk along the lower edge and a 4 um branch a column
+# GATE: Metal3 and Metal4 stacked, a trunk along the lower edge and a branch a column
 stacked = SHEET["Mx"] / 2
-trunk = COLUMN_PITCH / 10.0 * stacked
-branch = ROW_PITCH / 4.0 * stacked
+trunk = COLUMN_PITCH / TRUNK_WIDTH * stacked
+branch = ROW_PITCH / BRANCH_WIDTH * stacked
 
 # trigger feeds: TopMetal2 from the pin edge down to INV3's source straps
 feed = Path()
@@ -124,9 +172,9 @@ def row_share(row):
 
 
 far_vdd = row_share(ROWS) * vdd_row + drain.ohms / slices
-far_vss = row_share(ROWS) * vss_row + source.ohms / slices
+far_vss = vss_cross + row_share(ROWS) * vss_row + source.ohms / slices
 far = far_vdd + far_vss
-far_hot = (row_share(ROWS) * (hot(vdd_row, TC1["TM2"]) + hot(vss_row, vss_tc1))
+far_hot = (hot(vss_cross, TC1["TM1"]) + row_share(ROWS) * (hot(vdd_row, vdd_tc1) + hot(vss_row, vss_tc1))
            + (hot(drain.ohms, drain.tc1) + hot(source.ohms, source.tc1)) / slices)
 
 # GATE route from INV3's drain to the farthest slice's tap, and its Elmore delay
@@ -157,25 +205,30 @@ lines = [
     "* TC1 are from the process specification, sections 2.13 and 2.14. Contacts and vias take the",
     "* TC1 of the metal above them, and gate poly the kit's rsil TC1 (3100 ppm/K).",
     "*",
-    f"* Floor plan: {COLUMNS} columns by {ROWS} rows of slices at {COLUMN_PITCH:.0f} x {ROW_PITCH:.0f} um, "
-    "pins along the lower edge.",
-    "* Each slice is 18 fingers of 25 um. Metal2 to Metal5 straps cross the fingers, 5 for drain",
-    "* and 5 for source, each 2 um wide. Drains rise through two TopMetal1 islands to a 9 um",
-    "* TopMetal2 finger a column, sources to two TopMetal1 stripes and a 9 um TopMetal2 finger.",
+    f"* Floor plan: {COLUMNS} columns by {ROWS} rows of slice tiles at {COLUMN_PITCH:.0f} x {ROW_PITCH:.0f} um "
+    "(layout/clamp_slice.py), pins along the lower edge.",
+    "* Each slice is 18 fingers of 25 um. Ten 2 um straps on Metal2 to Metal5 cross the fingers, 5 for",
+    f"* drain and 5 for source. A {FINGER_TM2:.0f} um TopMetal1 strip a terminal takes its straps through",
+    f"* TopVia1, and TopVia2 joins it to a {FINGER_TM2:.0f} um TopMetal2 finger over it, one a rail a column,",
+    f"* {TM2_GAP:.0f} um apart (TM2.bR). Contact and via counts are those drawn in layout/clamp_slice.py.",
+    "* VDD fingers join a TopMetal2 header along the lower edge; VSS fingers end above it and their",
+    "* TopMetal1 strips pass under it to the VSS header below.",
     "*",
-    f"* slice drain to TopMetal2, {drain.ohms * 1e3:.1f} mOhm, TC1 {drain.tc1 * 1e6:.0f} ppm/K",
+    f"* slice drain to its TopMetal2 finger, {drain.ohms * 1e3:.1f} mOhm, TC1 {drain.tc1 * 1e6:.0f} ppm/K",
     breakdown(drain),
-    f"* slice source to TopMetal1 and TopMetal2, {source.ohms * 1e3:.1f} mOhm, "
-    f"TC1 {source.tc1 * 1e6:.0f} ppm/K",
+    f"* slice source to its TopMetal2 finger, {source.ohms * 1e3:.1f} mOhm, TC1 {source.tc1 * 1e6:.0f} ppm/K",
     breakdown(source),
-    f"* VDD bus a row: 29 um of 4 x 9 um TopMetal2, {vdd_row * 1e3:.2f} mOhm",
-    f"* VSS bus a row: the same TopMetal2 beside 4 x 2 x 2.5 um TopMetal1, {vss_row * 1e3:.2f} mOhm",
+    f"* VDD bus a row: {ROW_PITCH:.0f} um of {COLUMNS} x {FINGER_TM2:.0f} um TopMetal2 over as much TopMetal1, "
+    f"{vdd_row * 1e3:.2f} mOhm",
+    f"* VSS bus a row: the same, {vss_row * 1e3:.2f} mOhm; VSS TopMetal1 under the VDD header, "
+    f"{crossing:.0f} um, {vss_cross * 1e3:.2f} mOhm",
     "*",
     "* Array wiring at equal slice currents, drop to the farthest slice over the total current:",
     f"*   VDD {far_vdd * 1e3:.1f} + VSS {far_vss * 1e3:.1f} = {far * 1e3:.1f} mOhm at 27 C, "
     f"{far_hot * 1e3:.1f} mOhm at 125 C (budget 150 mOhm at 125 C)",
     "*",
-    f"* GATE: Metal3 and Metal4 stacked, 10 um trunk ({trunk * 1e3:.0f} mOhm a column) and a 4 um "
+    f"* GATE: Metal3 and Metal4 stacked, {TRUNK_WIDTH:.0f} um trunk ({trunk * 1e3:.0f} mOhm a column) and a "
+    f"{BRANCH_WIDTH:.0f} um "
     f"branch a column ({branch * 1e3:.0f} mOhm a row)",
     f"* slice tap, {gate.ohms:.2f} Ohm",
     breakdown(gate),
@@ -212,8 +265,12 @@ lines += ["", "* VDD and VSS buses, a node a row"]
 previous_vdd, previous_vss = "VDD", "VSS"
 for row in range(1, ROWS + 1):
     scale = 0.5 if row == 1 else 1.0
-    lines.append(f"XRVDD{row} {previous_vdd} VDDR{row} Rparasitic R={scale * vdd_row:.5f} TC1={tc(TC1['TM2'])}")
-    lines.append(f"XRVSS{row} VSSR{row} {previous_vss} Rparasitic R={scale * vss_row:.5f} TC1={tc(vss_tc1)}")
+    vss_r, vss_t = scale * vss_row, vss_tc1
+    if row == 1:
+        vss_t = (vss_r * vss_tc1 + vss_cross * TC1["TM1"]) / (vss_r + vss_cross)
+        vss_r += vss_cross
+    lines.append(f"XRVDD{row} {previous_vdd} VDDR{row} Rparasitic R={scale * vdd_row:.5f} TC1={tc(vdd_tc1)}")
+    lines.append(f"XRVSS{row} VSSR{row} {previous_vss} Rparasitic R={vss_r:.5f} TC1={tc(vss_t)}")
     previous_vdd, previous_vss = f"VDDR{row}", f"VSSR{row}"
 
 for column in range(1, COLUMNS + 1):
@@ -232,4 +289,49 @@ for column in range(1, COLUMNS + 1):
         lines.append(f"X{name} D{name} G{name} S{name} clamp_slice")
 
 lines += ["", ".ends jalon_array"]
-print("\n".join(lines))
+
+
+def bus_rects():
+    """The array's bus rectangles in um, origin at the lower-left of the lower-left slice tile."""
+    rects = []
+    top = ROWS * ROW_PITCH
+    vdd_header = (-FINGER_END_GAP - HEADER, -FINGER_END_GAP)
+    vss_header = (vdd_header[0] - TM2_GAP - HEADER, vdd_header[0] - TM2_GAP)
+    for column in range(COLUMNS):
+        x0 = column * COLUMN_PITCH
+        vdd = (x0 + SLICE.VDD_FINGER[0], x0 + SLICE.VDD_FINGER[1])
+        vss = (x0 + SLICE.VSS_FINGER[0], x0 + SLICE.VSS_FINGER[1])
+        rects += [("TopMetal2", vdd[0], vdd_header[1], vdd[1], top), ("TopMetal1", vdd[0], 0, vdd[1], top),
+                  ("TopMetal2", vss[0], 0, vss[1], top),
+                  ("TopMetal1", vss[0], (vss_header[0] + vss_header[1]) / 2 - 1, vss[1], top),
+                  ("Metal3", x0 + SLICE.CHANNEL[0], vdd_header[0], x0 + SLICE.CHANNEL[1], top),
+                  ("Metal4", x0 + SLICE.CHANNEL[0], vdd_header[0], x0 + SLICE.CHANNEL[1], top)]
+    first, last = SLICE.VDD_FINGER[0], (COLUMNS - 1) * COLUMN_PITCH + SLICE.VDD_FINGER[1]
+    rects.append(("TopMetal2", first, vdd_header[0], last, vdd_header[1]))
+    first, last = SLICE.VSS_FINGER[0], (COLUMNS - 1) * COLUMN_PITCH + SLICE.VSS_FINGER[1]
+    rects.append(("TopMetal2", first, vss_header[0], last, vss_header[1]))
+    # GATE trunk under the VDD header, to the last column's branch
+    trunk_y = (vdd_header[0], vdd_header[0] + TRUNK_WIDTH)
+    trunk_x = (0.0, (COLUMNS - 1) * COLUMN_PITCH + SLICE.CHANNEL[1])
+    rects += [("Metal3", trunk_x[0], trunk_y[0], trunk_x[1], trunk_y[1]),
+              ("Metal4", trunk_x[0], trunk_y[0], trunk_x[1], trunk_y[1])]
+    return rects
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bus-gds", help="write the array's bus rectangles to this GDS and stop")
+    args = parser.parse_args(argv)
+    if args.bus_gds:
+        sys.path.insert(0, str(ROOT / "scripts"))
+        import gdsio
+        pathlib.Path(args.bus_gds).parent.mkdir(parents=True, exist_ok=True)
+        gdsio.write_rects(args.bus_gds, bus_rects(), cell="jalon_array_bus")
+        print(f"bus rectangles: {args.bus_gds}", file=sys.stderr)
+        return 0
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
