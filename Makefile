@@ -10,7 +10,7 @@ PYTHON  := $(VENV)/bin/python
 BENCHES := hbm hbm_fast pulse stability ramp ramp200 release hold idd leak
 CORNERS := tt weak_cold weak_hot strong_cold strong_hot
 
-.PHONY: tools setup test layout benches corners plots netlist cpu $(BENCHES)
+.PHONY: tools setup test layout rules slice_png benches corners plots netlist cpu $(BENCHES)
 
 tools:
 	@bash scripts/install_tools.sh
@@ -42,6 +42,15 @@ layout:
 	  $(KLAYOUT_PYTHON) layout/$$leaf.py build/gds/$$leaf.gds || exit 1; \
 	done
 
+# our own rules (LU.b, wide-line spacing, TM2.bR) on every drawn GDS and on the array's bus
+rules: layout
+	python3 scripts/gen_array.py --bus-gds build/gds/array_bus.gds
+	$(KLAYOUT_PYTHON) scripts/layout_rules.py build/gds/*.gds
+
+# picture of the drawn slice for the notes
+slice_png: layout
+	$(KLAYOUT_PYTHON) scripts/plot_slice.py build/gds/clamp_slice.gds doc/img/clamp_slice.png
+
 netlist: setup
 	$(PYTHON) scripts/gen_array.py > cells/jalon_clamp.sp
 
@@ -51,6 +60,7 @@ plots: setup
 
 test: setup layout
 	@status=0; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \

@@ -117,9 +117,9 @@ def check_latchup(layout, top):
                 d = math.inf
             if d > best:
                 best, where = d, point
-        measured = "no substrate tie in the cell" if best == math.inf else f"{_um(layout, best):.3f} um"
+        measured = "no substrate tie in the cell" if best == math.inf else f"measured {_um(layout, best):.3f} um"
         found.append(("LU.b", _point_text(layout, where),
-                      f"N+ {measured} from the nearest substrate tie (at most {LU_DISTANCE:g} um); "
+                      f"{measured}, limit {LU_DISTANCE:g} um: N+ from the nearest substrate tie, "
                       f"{_um(layout, 1) ** 2 * piece.area():.3f} um2 of N+ out of reach"))
     return found
 
@@ -169,8 +169,8 @@ def check_spacing(layout, top, rule, layer, space, wider, run):
                 continue
             seen.add(key)
             found.append((rule, _point_text(layout, centre),
-                          f"{layer} space {_um(layout, distance):.3f} um beside a line wider than {wider:g} um "
-                          f"over a run of {_um(layout, overlap):.3f} um (at least {space:g} um)"))
+                          f"measured {_um(layout, distance):.3f} um, limit {space:g} um: {layer} space beside "
+                          f"a line wider than {wider:g} um over a run of {_um(layout, overlap):.3f} um"))
     return found
 
 
