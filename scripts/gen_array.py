@@ -144,8 +144,11 @@ bus_tm1 = ROW_PITCH / (COLUMNS * FINGER_TM2) * SHEET["TM1"]
 vdd_row = parallel(bus_tm2, bus_tm1)
 vdd_tc1 = (vdd_row / bus_tm2) * TC1["TM2"] + (vdd_row / bus_tm1) * TC1["TM1"]
 vss_row, vss_tc1 = vdd_row, vdd_tc1
-crossing = FINGER_END_GAP + HEADER + TM2_GAP + HEADER / 2
-vss_cross = crossing / (COLUMNS * FINGER_TM2) * SHEET["TM1"]
+# Under the headers the VSS strips join one TopMetal1 plate across the array, from the VSS fingers'
+# ends (FINGER_END_GAP of 6 um necks) down to the VSS header, whose TopVia2 it meets.
+PLATE_WIDTH = (COLUMNS - 1) * COLUMN_PITCH + SLICE.VSS_FINGER[1] - SLICE.VDD_FINGER[0]
+crossing = HEADER + TM2_GAP + HEADER / 2
+vss_cross = (FINGER_END_GAP / (COLUMNS * FINGER_TM2) + crossing / PLATE_WIDTH) * SHEET["TM1"]
 
 # GATE: Metal3 and Metal4 stacked, a trunk along the lower edge and a branch a column
 stacked = SHEET["Mx"] / 2
@@ -220,8 +223,8 @@ lines = [
     breakdown(source),
     f"* VDD bus a row: {ROW_PITCH:.0f} um of {COLUMNS} x {FINGER_TM2:.0f} um TopMetal2 over as much TopMetal1, "
     f"{vdd_row * 1e3:.2f} mOhm",
-    f"* VSS bus a row: the same, {vss_row * 1e3:.2f} mOhm; VSS TopMetal1 under the VDD header, "
-    f"{crossing:.0f} um, {vss_cross * 1e3:.2f} mOhm",
+    f"* VSS bus a row: the same, {vss_row * 1e3:.2f} mOhm; VSS TopMetal1 under the VDD header, {FINGER_END_GAP:.0f} um",
+    f"* of necks and a {PLATE_WIDTH:.0f} um plate {crossing:.0f} um to the VSS header's middle, {vss_cross * 1e3:.2f} mOhm",
     "*",
     "* Array wiring at equal slice currents, drop to the farthest slice over the total current:",
     f"*   VDD {far_vdd * 1e3:.1f} + VSS {far_vss * 1e3:.1f} = {far * 1e3:.1f} mOhm at 27 C, "
@@ -303,13 +306,14 @@ def bus_rects():
         vss = (x0 + SLICE.VSS_FINGER[0], x0 + SLICE.VSS_FINGER[1])
         rects += [("TopMetal2", vdd[0], vdd_header[1], vdd[1], top), ("TopMetal1", vdd[0], 0, vdd[1], top),
                   ("TopMetal2", vss[0], 0, vss[1], top),
-                  ("TopMetal1", vss[0], (vss_header[0] + vss_header[1]) / 2 - 1, vss[1], top),
+                  ("TopMetal1", vss[0], vdd_header[1], vss[1], top),
                   ("Metal3", x0 + SLICE.CHANNEL[0], vdd_header[0], x0 + SLICE.CHANNEL[1], top),
                   ("Metal4", x0 + SLICE.CHANNEL[0], vdd_header[0], x0 + SLICE.CHANNEL[1], top)]
     first, last = SLICE.VDD_FINGER[0], (COLUMNS - 1) * COLUMN_PITCH + SLICE.VDD_FINGER[1]
     rects.append(("TopMetal2", first, vdd_header[0], last, vdd_header[1]))
     first, last = SLICE.VSS_FINGER[0], (COLUMNS - 1) * COLUMN_PITCH + SLICE.VSS_FINGER[1]
     rects.append(("TopMetal2", first, vss_header[0], last, vss_header[1]))
+    rects.append(("TopMetal1", SLICE.VDD_FINGER[0], vss_header[0], SLICE.VDD_FINGER[0] + PLATE_WIDTH, vdd_header[1]))
     # GATE trunk under the VDD header, to the last column's branch
     trunk_y = (vdd_header[0], vdd_header[0] + TRUNK_WIDTH)
     trunk_x = (0.0, (COLUMNS - 1) * COLUMN_PITCH + SLICE.CHANNEL[1])
