@@ -155,6 +155,12 @@ stacked = SHEET["Mx"] / 2
 trunk = COLUMN_PITCH / TRUNK_WIDTH * stacked
 branch = ROW_PITCH / BRANCH_WIDTH * stacked
 
+# GATE wiring outside the slice tiles, and its capacitance a um2 (the first cut's 0.22 pF over
+# about 2700 um2 of trunk and branches)
+GATE_WIRE_C = 0.22e-12 / 2700
+gate_wire_area = (((COLUMNS - 1) * COLUMN_PITCH + SLICE.CHANNEL[1]) * TRUNK_WIDTH
+                  + COLUMNS * BRANCH_WIDTH * (FINGER_END_GAP + HEADER - TRUNK_WIDTH))
+
 # trigger feeds: TopMetal2 from the pin edge down to INV3's source straps
 feed = Path()
 feed.add("TopMetal2, 20 um square", SHEET["TM2"], TC1["TM2"])
@@ -254,8 +260,10 @@ lines = [
     "* array with its buses and GATE route; the loop bench breaks GATE between trigger and array",
     ".subckt jalon_array VDD GATE VSS",
     "",
-    "* GATE wire load: trunk and branches, about 2700 um2 of Metal3 at 68 aF/um2 plus fringe",
-    "XCGATE GATE VSS cparasitic c=0.22p",
+    f"* GATE wire load outside the slices: the trunk and the branches' ends below row 1, {gate_wire_area:.0f} um2",
+    f"* of Metal3 and Metal4 at 68 aF/um2 plus fringe ({GATE_WIRE_C * 1e18:.1f} aF/um2 in all); each slice's",
+    "* 4 x 29 um share of its column's branch is in the slice's extracted netlist",
+    f"XCGATE GATE VSS cparasitic c={gate_wire_area * GATE_WIRE_C * 1e12:.3f}p",
     "",
     "* GATE trunk",
 ]
