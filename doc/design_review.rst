@@ -90,3 +90,88 @@ table is in the README.
        route has a budget of 2 Ohm (1.50 Ohm computed) and adds 8.6 ps to turn-on at tt.
      - hbm_peak, pulse_peak; project row gate_route_skew (30 ps, every corner); the route budget test in
        the netlist tests
+
+Second review
+-------------
+
+Revision 1 was run at the five corners, at the crossings and on cases outside its own benches, which gave
+D1 to D4. The plan's revision 2 was then read by a reviewer who had no part in it, by hand, which gave D5
+to D11. The covering run of each is named in the last column, and the figures it gave are in the README's
+results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - HBM at 0.1 to 0.35 kV at weak_cold: the tail loop relaxes and re-fires, and the rail reaches 3.27 to
+       3.29 V against 2.34 V at 2 kV.
+     - serious
+     - The tail loop is replaced by a regulator of its own (revision 2).
+     - project row hbm_levels (hbm_levels bench at 0.1, 0.25, 0.5 and 1 kV, every corner)
+   * - D2
+     - The loop through RC has a pole near 3.4 MHz and an integrator at GATE with about 500 of gain
+       between them, so it runs a 12.5 ns limit cycle (loop_ripple 0.218 V at weak_cold).
+     - serious
+     - The latch lets go before TRIG moves, and the regulator holds the tail with its own sense.
+     - loop_ripple (stability bench, every corner, and the crossings table); project row loop_pm
+   * - D3
+     - The release bench's 1 Ohm took most of the event at weak_cold, so the trigger never fired and the
+       row passed without the latch being set.
+     - serious
+     - The release bench feeds the rail through 1 Ohm and 5 nH.
+     - project row release_fired (release.gate_peak_v at least 1 V, every corner, 10 seeds)
+   * - D4
+     - The stretch row ramp200_current had no reason for its fixed ramp, so it went unmeasured and a
+       stand-in was built.
+     - moderate
+     - Reason added in the lock; the stand-in and its pending row are gone.
+     - ramp200_current, measured by signoff at every corner
+   * - D5
+     - INV_FB tripped 0.05 to 0.19 V above INV1, which left a band of RC where the loop through M_FB, INV1
+       to INV3 and GATE stayed closed in the tail.
+     - serious
+     - INV_FB trips at least 20 mV below INV1, so the latch lets go first; V_rel re-centred.
+     - project row trip_order (hold bench, every corner, 10 seeds); trigger_stage leaf row trip_gap_v
+   * - D6
+     - A regulator that is off on a 1.32 V rail yet out-sources INV3's NMOS has no room below V_rel at
+       strong_hot.
+     - serious
+     - V_reg is set on its own, 1.40 to 1.95 V, with a gain stage for a sharp turn-on. No second timer.
+     - project row v_reg (hold bench, every corner, 10 seeds); hbm_levels; stair_level
+   * - D7
+     - A divider of several megohms against 0.1 to 0.3 pF of input puts a 30 to 250 ns pole on the tap.
+     - serious
+     - A cap_cmim across each leg in the inverse ratio of its resistance.
+     - loop_pm; hbm_levels at 0.1 kV; driver leaf row tap_flat_pct (within 5 % to 100 MHz)
+   * - D8
+     - Release_current reads the rise above the settled current, so it cannot bound the regulator's
+       standing current, and a copy of M_FB's divider alone fails idd_tt.
+     - serious
+     - Latch and regulator at most 0.3 uA at 1.2 V, 27 C, tt and 5 uA at strong_hot.
+     - idd_tt, leak_hot
+   * - D9
+     - The plan put the rail's pole at the array's gm over 20 pF. Opened at GATE the rail is fed by a
+       current source, so its pole is (g_DS + 1/R_source) / C_rail, about 35 MHz at 20 mA.
+     - moderate
+     - The loop is treated as a PI controller around an integrating plant, with C_F plus C_GD as the
+       proportional path and the regulator's effective gm under about 20 mS. Hand calculation in the
+       design notes (Tail loop).
+     - project row loop_pm (AC loop gain by Tian's method at 20 mA, 0.5 A and 1 A, every corner)
+   * - D10
+     - The bus floor plan had 9 um TopMetal2 fingers 2 um apart over 116 um, against 5 um beside lines wider
+       than 5 um over a run above 50 um.
+     - moderate
+     - 6 um fingers 5 um apart, wiring resistance recomputed from the drawn slice's counts, our own rule
+       script run on the bus rectangles.
+     - make rules (in make test); tests/test_layout_rules.py; hbm_peak and pulse_peak with 16 extracted slices
+   * - D11
+     - The array floor plan, C_F and INV3 alone pass the 15,000 um2 area budget.
+     - moderate
+     - Budget about 22,000 um2.
+     - leaf areas in the README
