@@ -203,7 +203,9 @@ foreach level 20ma 500ma 1a
         let overshoot_pct = overshoot*100
         echo "loop $level: step overshoot $&overshoot_pct %"
       else
-        echo "loop $level: the rail does not settle before the step"
+        if regulating
+          echo "loop $level: the rail does not settle before the step, or the array does not take the step"
+        end
       end
     else
       echo "loop $level: step transient failed"
