@@ -107,7 +107,7 @@ foreach level 20ma 500ma 1a
 
   if op_ok = 1
     * voltage injection
-    ac dec 40 1k 100g
+    ac dec 50 10 100g
     let tv = -v(gate_t)/v(gate_a)
     set ac_v = $curplot
 
@@ -115,7 +115,7 @@ foreach level 20ma 500ma 1a
     alterparam vac=0
     alterparam iac=1
     reset
-    ac dec 40 1k 100g
+    ac dec 50 10 100g
     let ifwd = -i(vprobe)
     let ti = -(ifwd - 1)/ifwd
     let tloop = ({$ac_v}.tv*ti - 1)/({$ac_v}.tv + ti + 2)
@@ -125,7 +125,7 @@ foreach level 20ma 500ma 1a
     let tdc = tmag[0]
     let tdc_db = db(tdc)
     let tph0 = tph[0]
-    echo "loop $level: loop gain at 1 kHz $&tdc_db dB, phase $&tph0 deg"
+    echo "loop $level: loop gain at 10 Hz $&tdc_db dB, phase $&tph0 deg"
 
     * every unity crossing, the least margin of them
     let npts = length(tmag)
@@ -149,10 +149,10 @@ foreach level 20ma 500ma 1a
     end
 
     if abs(tph0) gt 90
-      echo "loop $level: positive feedback at 1 kHz"
+      echo "loop $level: positive feedback at 10 Hz"
     else
       if tdc lt 1
-        echo "loop $level: loop gain under unity at 1 kHz, so the rail is not regulated"
+        echo "loop $level: loop gain under unity at 10 Hz, so the rail is not regulated"
       else
         if pm_least lt 1000
           let pm_values[idx] = pm_least
