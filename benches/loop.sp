@@ -7,7 +7,7 @@ Loop gain of the tail regulation, opened at GATE between the trigger core and th
 * rail: tail current and core load
 * The step source is used only when the operating point does not hold and a transient stands in.
 Itail 0 vdd dc {itail}
-Istep 0 vdd dc 0 pwl(0 0 0.9u 0 0.92u {istep})
+Istep 0 vdd dc 0 pwl(0 0 2.5u 0 2.52u {istep})
 Cload vdd 0 20p
 
 * trigger core and its feeds, as in jalon_clamp
@@ -164,7 +164,8 @@ foreach level 20ma 500ma 1a
       end
     end
   else
-    * transient stand-in: settle in the tail, then a 5 % step of the current
+    * transient stand-in: from an unpowered rail, 2.5 us to settle in the tail, then a 5 % step
+    * of the current. The rail may climb from V_rel to V_reg as slowly as a few volts a microsecond.
     let by_step[idx] = 1
     let istep_a = 0.05*itail_a
     set istep_now = "$&istep_a"
@@ -172,20 +173,21 @@ foreach level 20ma 500ma 1a
     alterparam iac=0
     alterparam istep = $istep_now
     reset
-    tran 0.1n 1.2u uic
+    tran 0.1n 2.8u uic
     let ia = i(vsense)
-    meas tran ia_before avg ia from=0.8u to=0.9u
-    meas tran ia_after avg ia from=1.1u to=1.2u
-    meas tran ia_peak max ia from=0.9u to=1.1u
-    meas tran rail_before_pp pp v(vdd) from=0.7u to=0.9u
-    meas tran rail_before avg v(vdd) from=0.8u to=0.9u
-    meas tran gate_before avg v(gate_t) from=0.8u to=0.9u
-    let reached_end = time[length(time) - 1] ge 1.2u - 1p
-    let measured = length(ia_before) + length(ia_after) + length(ia_peak) + length(rail_before_pp) + length(rail_before) + length(gate_before)
-    if reached_end and (measured = 6)
+    meas tran ia_before avg ia from=2.4u to=2.5u
+    meas tran ia_after avg ia from=2.7u to=2.8u
+    meas tran ia_peak max ia from=2.5u to=2.7u
+    meas tran rail_before_pp pp v(vdd) from=2.3u to=2.5u
+    meas tran rail_before avg v(vdd) from=2.4u to=2.5u
+    meas tran gate_before avg v(gate_t) from=2.4u to=2.5u
+    meas tran trig_before avg v(xtrig.trig) from=2.4u to=2.5u
+    let reached_end = time[length(time) - 1] ge 2.8u - 1p
+    let measured = length(ia_before) + length(ia_after) + length(ia_peak) + length(rail_before_pp) + length(rail_before) + length(gate_before) + length(trig_before)
+    if reached_end and (measured = 7)
       let rise = ia_after - ia_before
       let rail_pp_mv = rail_before_pp*1e3
-      echo "loop $level: before the step, rail $&rail_before V with $&rail_pp_mv mV of swing, GATE $&gate_before V"
+      echo "loop $level: before the step, rail $&rail_before V with $&rail_pp_mv mV of swing, GATE $&gate_before V, TRIG $&trig_before V"
       let regulating = (gate_before gt 0.2) and (gate_before lt rail_before - 0.05)
       if regulating = 0
         echo "loop $level: GATE is not part way up, so the rail is not regulated"
@@ -210,7 +212,7 @@ foreach level 20ma 500ma 1a
     else
       echo "loop $level: step transient failed"
     end
-    unlet ia_before ia_after ia_peak rail_before_pp rail_before gate_before
+    unlet ia_before ia_after ia_peak rail_before_pp rail_before gate_before trig_before
   end
   let idx = idx + 1
 end
