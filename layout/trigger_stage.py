@@ -1,0 +1,82 @@
+"""trigger_stage: INV1, INV_FB, the HOLD divider and M_FB (cells/trigger_stage.sp)."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import Drawing, Mos, ResistorArray, output_path, unit_counts  # noqa: E402
+
+# device sizes, um (w, l, fingers)
+MP1 = (48.0, 0.45, 8)
+MN1 = (4.0, 0.45, 1)
+MP2 = (16.0, 0.45, 2)
+MN2 = (0.5, 2.0, 1)
+MFB = (2.0, 3.0, 1)
+RF_W = 0.5
+RF1_L = 82.0
+RF2_L = 290.0
+
+# floor plan, um
+NMOS_Y = 2.6
+PMOS_Y = 16.6
+TRACK_Y0 = 9.0
+TRACK_PITCH = 1.0
+ARRAY_X = 19.0
+
+
+def draw(path):
+    drawing = Drawing("trigger_stage")
+
+    # NMOS row over its substrate tie
+    mn1 = Mos(drawing, "nmosHV", *MN1, 2.0, NMOS_Y)
+    mn2 = Mos(drawing, "nmosHV", *MN2, 5.0, NMOS_Y)
+    mfb = Mos(drawing, "nmosHV", *MFB, 10.0, NMOS_Y)
+    nmos_right = mfb.extent()[2]
+    drawing.rect("ThickGateOx", 1.4, NMOS_Y - 1.0, nmos_right + 0.5, NMOS_Y + MN1[0] + 0.6)
+    ptap = drawing.tap("ptap1", 0.0, 0.0, nmos_right + 2.0, 1.0)
+
+    # PMOS row, INV1 and INV_FB side by side in one orientation, in one well
+    mp1 = Mos(drawing, "pmosHV", *MP1, 2.0, PMOS_Y)
+    mp2 = Mos(drawing, "pmosHV", *MP2, 12.0, PMOS_Y)
+    pmos_top = max(mp1.top, mp2.top)
+    right = mp2.extent()[2]
+    for mos in (mp1, mp2):
+        drawing.rect("pSD", mos.x - 0.18, mos.y - 1.0, mos.x + mos.width + 0.18, mos.top + 0.4)
+    drawing.rect("ThickGateOx", 1.4, PMOS_Y - 1.0, right + 0.6, pmos_top + 0.62)
+    ntap = drawing.tap("ntap1", 1.0, pmos_top + 1.2, right + 1.0, pmos_top + 2.2)
+    drawing.rect("NWell", 0.5, PMOS_Y - 1.6, right + 1.5, pmos_top + 2.7)
+
+    # HOLD divider, the two legs from one rhigh unit, interleaved
+    unit, counts = unit_counts([RF1_L, RF2_L])
+    divider = ResistorArray(drawing, "rhigh", RF_W, unit, counts, ARRAY_X, NMOS_Y + 1.5)
+    (rf1_hold, rf1_fbg), (rf2_fbg, rf2_vss) = divider.ends[0], divider.ends[1]
+
+    nets = ["VSS", "TRIG", "RC", "HOLD", "FBG", "VDD"]
+    tracks = {net: TRACK_Y0 + i * TRACK_PITCH for i, net in enumerate(nets)}
+    risers = [
+        ("VSS", ptap, 9.0), ("VSS", mn1.source[0], mn1.stripe(0)), ("VSS", mn2.source[0], mn2.stripe(0)),
+        ("VSS", mfb.drain[0], mfb.stripe(1)), ("VSS", rf2_vss, (rf2_vss[0] + rf2_vss[2]) / 2),
+        ("TRIG", mn1.drain[0], mn1.stripe(1)), ("TRIG", mp1.drain[0], 5.0),
+        ("RC", mn1.gate, 1.0), ("RC", mn2.gate, 6.8), ("RC", mp1.gate, 3.0), ("RC", mp2.gate, 12.3),
+        ("RC", mfb.source[0], mfb.stripe(0)),
+        ("HOLD", mn2.drain[0], mn2.stripe(1)), ("HOLD", mp2.drain[0], 13.7),
+        ("HOLD", rf1_hold, (rf1_hold[0] + rf1_hold[2]) / 2),
+        ("FBG", mfb.gate, 11.0), ("FBG", rf1_fbg, (rf1_fbg[0] + rf1_fbg[2]) / 2),
+        ("FBG", rf2_fbg, (rf2_fbg[0] + rf2_fbg[2]) / 2),
+        ("VDD", mp1.source[0], 7.5), ("VDD", mp2.source[0], 13.0), ("VDD", ntap, 9.9),
+    ]
+    boxes = drawing.route(tracks, risers)
+
+    for net in ("VDD", "VSS", "RC", "TRIG"):
+        drawing.pin("Metal4", net, *boxes[net])
+    for net in ("HOLD", "FBG"):
+        box = boxes[net]
+        drawing.label("Metal4.text", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    drawing.write(path)
+    return drawing
+
+
+if __name__ == "__main__":
+    out = output_path("trigger_stage")
+    done = draw(out)
+    box = done.bbox()
+    print(f"trigger_stage: {out}, {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2")
