@@ -10,7 +10,7 @@ PYTHON  := $(VENV)/bin/python
 BENCHES := hbm hbm_fast pulse stability ramp ramp200 release hold idd leak
 CORNERS := tt weak_cold weak_hot strong_cold strong_hot
 
-.PHONY: tools setup test layout rules slice_png benches corners crossings plots netlist cpu $(BENCHES)
+.PHONY: tools setup test layout rules pictures benches corners crossings plots netlist cpu $(BENCHES)
 
 tools:
 	@bash scripts/install_tools.sh
@@ -59,9 +59,11 @@ rules: layout
 	python3 scripts/gen_array.py --bus-gds build/gds/array_bus.gds
 	$(KLAYOUT_PYTHON) scripts/layout_rules.py build/gds/*.gds
 
-# picture of the drawn slice for the notes
-slice_png: layout
-	$(KLAYOUT_PYTHON) scripts/plot_slice.py build/gds/clamp_slice.gds doc/img/clamp_slice.png
+# pictures of the drawn leaves for the notes
+pictures: layout
+	@for leaf in $(LEAVES); do \
+	  $(KLAYOUT_PYTHON) scripts/plot_leaf.py build/gds/$$leaf.gds doc/img/$$leaf.png || exit 1; \
+	done
 
 netlist: setup
 	$(PYTHON) scripts/gen_array.py > cells/jalon_clamp.sp

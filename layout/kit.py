@@ -144,6 +144,12 @@ class Drawing:
             for vy in fit(y1 + margin, y2 - margin, VIA, VIA_PITCH):
                 self.rect(f"Via{level}", vx, vy, vx + VIA, vy + VIA)
 
+    def vias_top(self, box):
+        """TopVia1 over a box, enclosed 0.42 um by TopMetal1 (TV1.d)."""
+        for vx in fit(box[0] + 0.42, box[2] - 0.42, 0.42, 0.84):
+            for vy in fit(box[1] + 0.42, box[3] - 0.42, 0.42, 0.84):
+                self.rect("TopVia1", vx, vy, vx + 0.42, vy + 0.42)
+
     def stack(self, low, high, x1, y1, x2, y2):
         """Metal{low} to Metal{high} over one box, with the vias between."""
         for level in range(low, high + 1):
