@@ -53,14 +53,14 @@ def draw(path):
     nets = ["VSS", "TRIG", "RC", "HOLD", "FBG", "VDD"]
     tracks = {net: TRACK_Y0 + i * TRACK_PITCH for i, net in enumerate(nets)}
     risers = [
-        ("VSS", ptap, 9.0), ("VSS", mn1.source[0], mn1.stripe(0)), ("VSS", mn2.source[0], mn2.stripe(0)),
+        ("VSS", ptap, 8.4), ("VSS", mn1.source[0], mn1.stripe(0)), ("VSS", mn2.source[0], mn2.stripe(0)),
         ("VSS", mfb.drain[0], mfb.stripe(1)), ("VSS", rf2_vss, (rf2_vss[0] + rf2_vss[2]) / 2),
         ("TRIG", mn1.drain[0], mn1.stripe(1)), ("TRIG", mp1.drain[0], 5.0),
         ("RC", mn1.gate, 1.0), ("RC", mn2.gate, 6.8), ("RC", mp1.gate, 3.0), ("RC", mp2.gate, 12.3),
         ("RC", mfb.source[0], mfb.stripe(0)),
         ("HOLD", mn2.drain[0], mn2.stripe(1)), ("HOLD", mp2.drain[0], 13.7),
         ("HOLD", rf1_hold, (rf1_hold[0] + rf1_hold[2]) / 2),
-        ("FBG", mfb.gate, 11.0), ("FBG", rf1_fbg, (rf1_fbg[0] + rf1_fbg[2]) / 2),
+        ("FBG", mfb.gate, mfb.x - 0.9), ("FBG", rf1_fbg, (rf1_fbg[0] + rf1_fbg[2]) / 2),
         ("FBG", rf2_fbg, (rf2_fbg[0] + rf2_fbg[2]) / 2),
         ("VDD", mp1.source[0], 7.5), ("VDD", mp2.source[0], 13.0), ("VDD", ntap, 9.9),
     ]
