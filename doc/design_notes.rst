@@ -164,3 +164,18 @@ release level at weak_cold.
 **The short-circuit rise used fixed thresholds.** The network's current into a short peaks at 1.22 A, so
 thresholds set as fixed currents did not sit at 10 and 90 % of the actual pulse. The hbm bench now takes 10 and
 90 % of the measured peak (8.66 ns at tt).
+
+Layout
+------
+
+**A riser joined two pads.** Every net leaves a device on a Metal3 riser, and the kit stretches a Metal2
+landing sideways when its riser lies beyond it. M_FB's VSS riser was placed over the drain stripe while its
+landing was the source pad, so the stretch joined source and drain and LVS reported RC shorted to VSS. Each
+riser now sits on its own terminal's stripe or on a free side of the device, and M_FB's gate riser lies left
+of the device so that any length of M_FB routes.
+
+**The planted fault stopped failing.** Once trigger_stage had its layout key, the top level simulated the
+extracted stage, so a patch to cells/trigger_stage.sp alone no longer reached the run and idd_tt stayed met
+(``signoff run signoff/jalon_clamp.toml --only faults``). The fault now changes the netlist and
+layout/trigger_stage.py together and is built with ``make layout``. In a scratch copy with both changes, the
+idd bench at tt read 251,849 uA against the 1 uA limit.
