@@ -82,6 +82,29 @@ The turn-on budget of the plan (GATE at 1.2 V within 0.3 ns of the rail passing 
 GATE takes 0.357 ns at weak_cold, 0.389 ns at tt and up to 1.39 ns at strong_cold. The array carries 0.2 A
 within 0.31 to 0.38 ns at every corner, and hbm_peak holds with 0.95 V or more to spare.
 
+## Layout
+
+Each leaf is drawn by its own script under layout/ with the kit's SG13_dev PCells, and `make layout` writes
+build/gds/LEAF.gds. The scripts share the helpers of layout/kit.py. A MOS gets a poly bar under its fingers
+and Metal2 straps across them, every terminal rises on Metal3 to a Metal4 track of its net, and the tracks of
+a leaf run in one band between its NMOS and PMOS rows. Resistor legs that must match are built from one unit
+segment, interleaved in a row and joined in series, which the LVS match merges back into one device.
+`make rules` runs our own rule script on every GDS, and `make pictures` redraws the pictures in doc/img.
+
+| Leaf | Size (um) | Area (um2) | DRC, LVS |
+|---|---|---|---|
+| clamp_slice | 22.0 x 29.0 | 638 (16 in the array) | clean, match |
+| trigger_stage | 93.3 x 27.3 | 2,549 | clean, match |
+| driver | 173.6 x 56.2 | 9,758 | clean, match |
+
+The figures come from `signoff run signoff/LEAF.toml`. In trigger_stage the HOLD divider's legs (82 and
+290 um) have no common unit within LVS's 1 %, so they are drawn as 11 and 39 segments of 7.455 um, and RF2
+is 0.26 % long. INV3's PMOS is drawn as two halves of 1000 um.
+
+![trigger_stage](doc/img/trigger_stage.png)
+
+![driver](doc/img/driver.png)
+
 ## Set-up and commands
 
 The project needs `signoff`, the sign-off command, installed on the machine, and the IHP SG13G2 kit under
@@ -123,7 +146,7 @@ stand-in), well inside both budgets.
 
 ## Documents
 
-- doc/design_notes.rst: the design failures met so far, with their causes and fixes, and the attempts on
-  loop_ripple.
+- doc/design_notes.rst: the design failures met so far, with their causes and fixes, the attempts on
+  loop_ripple, and the layout's.
 - doc/design_review.rst: the review's failing cases and what covers each.
 - signoff/pending: everything that is not built or not met yet.
