@@ -18,22 +18,29 @@ XMN3 DRV TRIG VSS VSS sg13_hv_nmos w=200u l=0.45u ng=20
 * INV3
 * PMOS sized by gate charge: about 15 pC into the array in 0.2 ns
 XMP4 GATE DRV VDD VDD sg13_hv_pmos w=2000u l=0.45u ng=100
-* long, so the regulator outsources it and the rail climbs slowly after the latch lets go
-XMN4 GATE DRV VSS VSS sg13_hv_nmos w={wn4} l={ln4}
+XMN4 GATE DRV VSS VSS sg13_hv_nmos w=1u l=2u
 
 * rail sense, compensated divider
-XRS1 VDD SENSE VSS rhigh w=0.5u l={lrs1}
-XRS2 SENSE VSS VSS rhigh w=0.5u l={lrs2}
-XCS1 VDD SENSE cap_cmim w={wcs1} l={wcs1}
-XCS2 SENSE VSS cap_cmim w={wcs2} l={wcs2}
+XRS1A VDD S1 VSS rhigh w=0.5u l=300u b=1
+XRS1B S1 S2 VSS rhigh w=0.5u l=300u b=1
+XRS1C S2 S3 VSS rhigh w=0.5u l=300u b=1
+XRS1D S3 SENSE VSS rhigh w=0.5u l=300u b=1
+XRS2A SENSE S4 VSS rhigh w=0.5u l=300u b=1
+XRS2B S4 S5 VSS rhigh w=0.5u l=300u b=1
+XRS2C S5 S6 VSS rhigh w=0.5u l=300u b=1
+XRS2D S6 S7 VSS rhigh w=0.5u l=300u b=1
+XRS2E S7 S8 VSS rhigh w=0.5u l=300u b=1
+XRS2F S8 VSS VSS rhigh w=0.5u l=300u b=1
+XCS1 VDD SENSE cap_cmim w=44.5u l=44.5u
+XCS2 SENSE VSS cap_cmim w=35u l=35u
 
 * gain stage
-XRL VDD REGM VSS rhigh w=0.5u l={lrl}
-XML REGN VSS REGM VDD sg13_hv_pmos w={wml} l={lml}
-XMS REGN SENSE VSS VSS sg13_hv_nmos w=0.5u l={lms}
+XRL VDD REGN VSS rppd w=0.5u l=220u b=3
+XMS REGN SENSE VSS VSS sg13_hv_nmos w=1u l=4u
 
 * output PMOS
-XMR GATE REGN VDD VDD sg13_hv_pmos w={wmr} l=0.45u
+XMR GATE REGN VDD VDD sg13_hv_pmos w=8u l=0.5u
+XMRN GATE REGN VSS VSS sg13_hv_nmos w=2u l=1u
 
 * VDD to GATE, 4.5 pF
 XCF VDD GATE cap_cmim w=55u l=55u
