@@ -35,12 +35,12 @@ XCS1 VDD SENSE cap_cmim w=44.5u l=44.5u
 XCS2 SENSE VSS cap_cmim w=35u l=35u
 
 * gain stage
-XRL VDD REGN VSS rppd w=0.5u l=220u b=3
+XRL VDD REGN VSS rppd w=0.5u l=235u b=3
 XMS REGN SENSE VSS VSS sg13_hv_nmos w=1u l=4u
 
 * output PMOS
 XMR GATE REGN VDD VDD sg13_hv_pmos w=8u l=0.5u
-XMRN GATE REGN VSS VSS sg13_hv_nmos w=2u l=1u
+XMRN GATE REGN VSS VSS sg13_hv_nmos w=6u l=1u
 
 * VDD to GATE, 4.5 pF
 XCF VDD GATE cap_cmim w=55u l=55u
