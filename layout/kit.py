@@ -289,3 +289,71 @@ class ResistorArray:
         levels = 0.5 + 0.2 + len(self.ends) * self.LEVEL
         return (self.x - 0.2, self.y - 0.41 - levels, self.x + len(self.order) * self.pitch,
                 self.y + self.unit + 0.41 + levels)
+
+
+class ResistorRows:
+    """Bent resistor units (odd b) laid as horizontal rows, both heads of each at the left end.
+
+    units lists (leg, pcell, width, l, b) from the bottom row up; the units of one leg are joined in
+    series in that order by a Metal2 column of the leg, left of the heads. Each leg's two ends are
+    brought out on Metal1 to a column of their own (end_x), as Metal2 landings: ends[leg] = (first, last).
+    """
+
+    STRIPE_PITCH = 0.68      # w + ps at w = 0.5 um
+    GAP = 0.62
+
+    def __init__(self, drawing, units, x, y, end_x):
+        self.x = x
+        self.rows = []
+        row_y = y
+        for leg, pcell, width, length, bends in units:
+            cell = drawing.device(pcell, w=f"{width:g}u", l=f"{length:g}u", b=str(bends))
+            span = bends * self.STRIPE_PITCH
+            drawing.place(cell, x, row_y + span + 0.7, rotation=270)
+            self.rows.append((leg, row_y, span))
+            row_y += span + 0.9 + self.GAP
+        self.top = row_y - self.GAP
+        self.ends = {}
+        end_columns = iter(end_x)
+        for n, leg in enumerate(sorted({row[0] for row in self.rows})):
+            column = x - 1.2 - 0.8 * n
+            rows = [i for i, row in enumerate(self.rows) if row[0] == leg]
+            first = self.stub(drawing, rows[0], False, next(end_columns))
+            last = self.stub(drawing, rows[-1], True, next(end_columns))
+            self.ends[leg] = (first, last)
+            for lower, upper in zip(rows, rows[1:]):
+                out_pad = self.stub(drawing, lower, True, column)
+                in_pad = self.stub(drawing, upper, False, column)
+                drawing.rect("Metal2", column - 0.2, out_pad[1], column + 0.2, in_pad[3])
+
+    def stub(self, drawing, row, upper, column):
+        """Metal1 from one head of a row to a column, and a Metal2 pad there."""
+        _, row_y, span = self.rows[row]
+        centre = row_y + 0.45 + (span if upper else 0.0)
+        drawing.rect("Metal1", column - 0.2, centre - 0.15, self.x - 0.15, centre + 0.15)
+        pad = (column - 0.2, centre - 0.2, column + 0.2, centre + 0.2)
+        drawing.rect("Metal1", *pad)
+        drawing.rect("Metal2", *pad)
+        drawing.vias(1, *pad)
+        return pad
+
+
+def mim(drawing, size, x, y, top_x, bottom_x, exit_y):
+    """cap_cmim with each plate brought out of its upper or lower edge to a Metal2 landing at exit_y.
+
+    The top plate leaves on TopMetal1 at top_x and drops through TopVia1; the bottom plate leaves
+    on Metal5 at bottom_x. Returns the (top, bottom) landings.
+    """
+    drawing.place(drawing.device("cmim", w=f"{size:g}u", l=f"{size:g}u"), x, y)
+    up = exit_y > y
+    inside = y + size - 2.0 if up else y + 2.0
+    drawing.rect("TopMetal1", top_x - 0.82, inside, top_x + 0.82, exit_y + (0.82 if up else -0.82))
+    drawing.rect("Metal5", top_x - 0.31, exit_y - 0.31, top_x + 0.31, exit_y + 0.31)
+    drawing.rect("TopVia1", top_x - 0.21, exit_y - 0.21, top_x + 0.21, exit_y + 0.21)
+    drawing.rect("Metal5", bottom_x - 0.3, inside, bottom_x + 0.3, exit_y + (0.2 if up else -0.2))
+    landings = []
+    for column in (top_x, bottom_x):
+        pad = (column - 0.2, exit_y - 0.2, column + 0.2, exit_y + 0.2)
+        drawing.stack(2, 5, *pad)
+        landings.append(pad)
+    return landings

@@ -1,4 +1,4 @@
-"""trigger_stage: INV1, INV_FB, the HOLD divider and M_FB (cells/trigger_stage.sp)."""
+"""trigger_stage: INV1, INV_FB with its HOLD load, the HOLD divider and M_FB (cells/trigger_stage.sp)."""
 import os
 import sys
 
@@ -8,12 +8,15 @@ from kit import Drawing, Mos, ResistorArray, output_path, unit_counts  # noqa: E
 # device sizes, um (w, l, fingers)
 MP1 = (48.0, 0.45, 8)
 MN1 = (4.0, 0.45, 1)
-MP2 = (16.0, 0.45, 2)
-MN2 = (0.5, 2.0, 1)
-MFB = (2.0, 3.0, 1)
+MP2 = (4.0, 0.45, 1)
+MN2 = (1.0, 0.45, 1)
+MFB = (4.2, 1.5, 1)
+RH_W = 0.5
+RH_L = 192.0
+RH_UNIT = 16.0
 RF_W = 0.5
-RF1_L = 82.0
-RF2_L = 290.0
+RF1_L = 130.0
+RF2_L = 242.0
 
 # floor plan, um
 NMOS_Y = 2.6
@@ -45,9 +48,12 @@ def draw(path):
     ntap = drawing.tap("ntap1", 1.0, pmos_top + 1.2, right + 1.0, pmos_top + 2.2)
     drawing.rect("NWell", 0.5, PMOS_Y - 1.6, right + 1.5, pmos_top + 2.7)
 
-    # HOLD divider, the two legs from one rhigh unit, interleaved
+    # HOLD load, then the HOLD divider, the two legs from one rhigh unit, interleaved
+    hold_load = ResistorArray(drawing, "rppd", RH_W, RH_UNIT, [round(RH_L / RH_UNIT)], ARRAY_X, NMOS_Y + 1.5)
+    rh_hold, rh_vss = hold_load.ends[0]
     unit, counts = unit_counts([RF1_L, RF2_L])
-    divider = ResistorArray(drawing, "rhigh", RF_W, unit, counts, ARRAY_X, NMOS_Y + 1.5)
+    divider_x = hold_load.extent()[2] + 1.5
+    divider = ResistorArray(drawing, "rhigh", RF_W, unit, counts, divider_x, NMOS_Y + 1.5)
     (rf1_hold, rf1_fbg), (rf2_fbg, rf2_vss) = divider.ends[0], divider.ends[1]
 
     nets = ["VSS", "TRIG", "RC", "HOLD", "FBG", "VDD"]
@@ -56,13 +62,14 @@ def draw(path):
         ("VSS", ptap, 8.4), ("VSS", mn1.source[0], mn1.stripe(0)), ("VSS", mn2.source[0], mn2.stripe(0)),
         ("VSS", mfb.drain[0], mfb.stripe(1)), ("VSS", rf2_vss, (rf2_vss[0] + rf2_vss[2]) / 2),
         ("TRIG", mn1.drain[0], mn1.stripe(1)), ("TRIG", mp1.drain[0], 5.0),
-        ("RC", mn1.gate, 1.0), ("RC", mn2.gate, 6.8), ("RC", mp1.gate, 3.0), ("RC", mp2.gate, 12.3),
+        ("RC", mn1.gate, 1.0), ("RC", mn2.gate, 6.8), ("RC", mp1.gate, 3.0), ("RC", mp2.gate, 13.8),
         ("RC", mfb.source[0], mfb.stripe(0)),
-        ("HOLD", mn2.drain[0], mn2.stripe(1)), ("HOLD", mp2.drain[0], 13.7),
-        ("HOLD", rf1_hold, (rf1_hold[0] + rf1_hold[2]) / 2),
+        ("HOLD", mn2.drain[0], mn2.stripe(1)), ("HOLD", mp2.drain[0], mp2.stripe(1)),
+        ("HOLD", rf1_hold, (rf1_hold[0] + rf1_hold[2]) / 2), ("HOLD", rh_hold, hold_load.head_x(0)),
+        ("VSS", rh_vss, (rh_vss[0] + rh_vss[2]) / 2),
         ("FBG", mfb.gate, mfb.x - 0.9), ("FBG", rf1_fbg, (rf1_fbg[0] + rf1_fbg[2]) / 2),
         ("FBG", rf2_fbg, (rf2_fbg[0] + rf2_fbg[2]) / 2),
-        ("VDD", mp1.source[0], 7.5), ("VDD", mp2.source[0], 13.0), ("VDD", ntap, 9.9),
+        ("VDD", mp1.source[0], 7.5), ("VDD", mp2.source[0], mp2.stripe(0)), ("VDD", ntap, 9.9),
     ]
     boxes = drawing.route(tracks, risers)
 
