@@ -137,6 +137,101 @@ The next step is to replace the comparator-like INV2 and INV3 inside the loop by
 gain, or to place a zero in the regulating path, so that only GATE integrates. The row stays in
 signoff/pending until the rest of the specification is built.
 
+Tail loop hand calculation
+--------------------------
+
+This is the loop of revision 2, with the latch out of it. We open the loop at GATE. The rail is a node of
+C_rail = 24 pF (20 pF of load and 4 pF of array drain) fed by a current source, so its pole sits at
+(g_DS + 1/R_source) / C_rail. GATE is an integrator of C_G = 20 pF (the array's C_GG, C_F and INV3's drains).
+Two paths lead back from the rail to GATE:
+
+- the proportional path, C_k = C_F + C_GD of the array, which divides the rail onto GATE by k = C_k / C_G,
+- the regulator, a transconductance gm_R (divider ratio times stage gain times the output stage's gm) that
+  rolls off at the gain stage's own pole.
+
+With both, the loop gain is
+
+.. math::
+
+   L(s) = \frac{g_m \, (s C_k + g_{m,R})}{s C_G \, (s C_{rail} + g_{DS} + 1/R_{source})} \, e^{-s \cdot 20\,ps}
+
+so the loop is a PI controller around an integrating plant. It crosses near k gm / C_rail, and the
+regulator puts its zero at gm_R / C_k, which must lie at least three times below the crossover at 20 mA.
+The 20 ps is the GATE route's delay.
+
+The array figures are from an operating point of the array at the rail's regulating level, 7200 um at
+L = 0.5 um, on a 1 kOhm source (the staircase's). At weak_cold they agree with the architecture's figures
+for revision 1's 16 slices to within 2 %. The regulator's admittance into GATE (GATE held at 0.8 V, rail at
+the level where the regulator balances INV3's NMOS) gives gm_R = 0.73 mS at weak_cold and 0.32 mS at
+strong_hot, a pole of the gain stage at about 4 MHz, and C_F of 4.45 and 5.36 pF. C_GD is 1.6 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, current
+     - gm (S)
+     - g_DS (mS)
+     - rail pole (MHz)
+     - k
+     - crossover (MHz)
+     - zero (MHz)
+     - phase margin (deg)
+   * - weak_cold, 20 mA
+     - 0.251
+     - 4.7
+     - 38
+     - 0.30
+     - 562
+     - 19
+     - 89
+   * - weak_cold, 0.5 A
+     - 1.35
+     - 29.8
+     - 204
+     - 0.30
+     - 2818
+     - 19
+     - 72
+   * - weak_cold, 1 A
+     - 1.59
+     - 39.7
+     - 270
+     - 0.30
+     - 3548
+     - 19
+     - 67
+   * - strong_hot, 20 mA
+     - 0.189
+     - 3.6
+     - 31
+     - 0.35
+     - 501
+     - 7
+     - 89
+   * - strong_hot, 0.5 A
+     - 1.06
+     - 36.1
+     - 246
+     - 0.35
+     - 2512
+     - 7
+     - 76
+   * - strong_hot, 1 A
+     - 1.30
+     - 90.5
+     - 607
+     - 0.35
+     - 3162
+     - 7
+     - 77
+
+The zero lies 25 to 70 times below the crossover, so at crossover the loop is the proportional path alone
+against the rail's pole, and the margin is 90 degrees less the GATE route's delay and the rail pole's share.
+The least margin is 67 degrees at 1 A, weak_cold. Between the gain stage's pole and the zero the phase dips
+to about -113 degrees, so the loop is not conditionally stable. We kept gm_R under 1 mS for that reason.
+A gm_R near the architecture's 20 mS puts the zero at the crossover, and with a 4 MHz pole in the integral
+path the loop rings at a few mA.
+
 Benches
 -------
 
