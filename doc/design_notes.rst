@@ -133,9 +133,42 @@ at weak_hot fell to 1.961 V. INV_FB's trip now sits 0.05 to 0.19 V above INV1's,
    * - The weak regulating path at 8, 10 and 12 um
      - 10 um is kept (worst ripple 0.235 V at weak_cold, 0.218 V after INV1's NMOS was halved). 8 um relaxed at weak_cold, 12 um raised the ripple.
 
-The next step is to replace the comparator-like INV2 and INV3 inside the loop by a linear stage with a defined
-gain, or to place a zero in the regulating path, so that only GATE integrates. The row stays in
-signoff/pending until the rest of the specification is built.
+Revision 2 replaced this loop (below), and the table above is kept as the record of revision 1.
+
+Regulator of revision 2
+-----------------------
+
+The regulator senses the rail on its own divider and drives GATE, and the latch only decides whether the event
+is still on. Figures are from ``signoff sim signoff/jalon_clamp.toml stability`` and ``hold`` at the five
+corners, nominal unless seeds are named.
+
+**INV3's NMOS alone could not recover the rail after a current step.** The first regulator had one 8 um PMOS
+against a 1u/2u INV3 NMOS. On the step from 0.5 A to 0.2 A GATE must fall by about 0.3 V, but the proportional
+path moves it by only 0.3 of the rail's change, so the rail fell to 1.0 V. With its gate on a 1.0 V rail the NMOS
+carries a few uA, and the rail took 750 ns to climb back (swing 0.31 to 0.40 V at tt). A 1u/0.45u NMOS settled
+every step (worst 4 mV) but climbed at about 20 V/us after the latch let go and overshot by 0.3 V. We kept the
+1u/2u NMOS and added a small NMOS (MRN) from GATE to VSS on the gain stage's output. It conducts only while the
+rail is below V_reg, so the climb slows down as the rail nears V_reg (about 12 V/us at its fastest, tt), and every
+step settles.
+
+**The tap of the divider read low for microseconds.** With 0.6 and 0.4 pF across the legs the tap sat at 0.54 of
+the rail instead of 0.6 through the whole staircase, and the rail regulated 0.2 V above v_reg. The rhigh bodies
+(about 27 fF a unit) and MS's gate load the tap, and the divider settles with (R1 || R2)(C1 + C2), about 7 us.
+The caps went to 1.84 pF (bottom) and 2.97 pF (top, trimmed on a step from 0 V), which keeps the tap within 2 %
+of its DC ratio from 20 ns on.
+
+**rhigh in the gain stage's load spread V_reg.** rhigh moves from 0.66 to 1.6 MOhm over the five corners, and
+with it the current MS must sink at V_reg, so V_reg spanned 1.44 to 1.95 V. An rppd load (45 to 57 kOhm for
+the same 100 um over the corners) and MS at the bias where its corners spread least gave 1.45 to 1.94 V on 10
+seeds at weak_cold and strong_hot.
+
+**A diode at the divider's foot was tried and dropped.** It cut the spread of V_reg to 0.32 V on the slow
+sweep, but on an unpowered rail the foot charges through megohms for about a microsecond, so the tap read low
+and the staircase settled near 3 V.
+
+**The latch let go inside a measured window at strong_hot.** On the 0.5 A step the latched rail sat at 1.41 V,
+50 mV under V_rel, and M_FB took 200 ns to let go, which put the hand-over in the window (ripple 0.20 V). The
+latch divider's top leg went from 130 to 138 um, which raises V_rel by about 40 mV.
 
 Tail loop hand calculation
 --------------------------
@@ -229,8 +262,8 @@ The zero lies 25 to 70 times below the crossover, so at crossover the loop is th
 against the rail's pole, and the margin is 90 degrees less the GATE route's delay and the rail pole's share.
 The least margin is 67 degrees at 1 A, weak_cold. Between the gain stage's pole and the zero the phase dips
 to about -113 degrees, so the loop is not conditionally stable. We kept gm_R under 1 mS for that reason.
-A gm_R near the architecture's 20 mS puts the zero at the crossover, and with a 4 MHz pole in the integral
-path the loop rings at a few mA.
+In the same calculation a gm_R near 20 mS puts the zero at the crossover, and with a 4 MHz pole in the
+integral path the margin at a few mA falls under 30 degrees.
 
 Benches
 -------
