@@ -133,9 +133,137 @@ at weak_hot fell to 1.961 V. INV_FB's trip now sits 0.05 to 0.19 V above INV1's,
    * - The weak regulating path at 8, 10 and 12 um
      - 10 um is kept (worst ripple 0.235 V at weak_cold, 0.218 V after INV1's NMOS was halved). 8 um relaxed at weak_cold, 12 um raised the ripple.
 
-The next step is to replace the comparator-like INV2 and INV3 inside the loop by a linear stage with a defined
-gain, or to place a zero in the regulating path, so that only GATE integrates. The row stays in
-signoff/pending until the rest of the specification is built.
+Revision 2 replaced this loop (below), and the table above is kept as the record of revision 1.
+
+Regulator of revision 2
+-----------------------
+
+The regulator senses the rail on its own divider and drives GATE, and the latch only decides whether the event
+is still on. Figures are from ``signoff sim signoff/jalon_clamp.toml stability`` and ``hold`` at the five
+corners, nominal unless seeds are named.
+
+**INV3's NMOS alone could not recover the rail after a current step.** The first regulator had one 8 um PMOS
+against a 1u/2u INV3 NMOS. On the step from 0.5 A to 0.2 A GATE must fall by about 0.3 V, but the proportional
+path moves it by only 0.3 of the rail's change, so the rail fell to 1.0 V. With its gate on a 1.0 V rail the NMOS
+carries a few uA, and the rail took 750 ns to climb back (swing 0.31 to 0.40 V at tt). A 1u/0.45u NMOS settled
+every step (worst 4 mV) but climbed at about 20 V/us after the latch let go and overshot by 0.3 V. We kept the
+1u/2u NMOS and added a small NMOS (MRN) from GATE to VSS on the gain stage's output. It conducts only while the
+rail is below V_reg, so the climb slows down as the rail nears V_reg (about 12 V/us at its fastest, tt), and every
+step settles.
+
+**The tap of the divider read low for microseconds.** With 0.6 and 0.4 pF across the legs the tap sat at 0.54 of
+the rail instead of 0.6 through the whole staircase, and the rail regulated 0.2 V above v_reg. The rhigh bodies
+(about 27 fF a unit) and MS's gate load the tap, and the divider settles with (R1 || R2)(C1 + C2), about 7 us.
+The caps went to 1.84 pF (bottom) and 2.97 pF (top, trimmed on a step from 0 V), which keeps the tap within 2 %
+of its DC ratio from 20 ns on.
+
+**rhigh in the gain stage's load spread V_reg.** rhigh moves from 0.66 to 1.6 MOhm over the five corners, and
+with it the current MS must sink at V_reg, so V_reg spanned 1.44 to 1.95 V. An rppd load (45 to 57 kOhm for
+the same 100 um over the corners) and MS at the bias where its corners spread least gave 1.45 to 1.94 V on 10
+seeds at weak_cold and strong_hot.
+
+**A diode at the divider's foot was tried and dropped.** It cut the spread of V_reg to 0.32 V on the slow
+sweep, but on an unpowered rail the foot charges through megohms for about a microsecond, so the tap read low
+and the staircase settled near 3 V.
+
+**The latch let go inside a measured window at strong_hot.** On the 0.5 A step the latched rail sat at 1.41 V,
+50 mV under V_rel, and M_FB took 200 ns to let go, which put the hand-over in the window (ripple 0.20 V). The
+latch divider's top leg went from 130 to 138 um, which raises V_rel by about 40 mV.
+
+Tail loop hand calculation
+--------------------------
+
+This is the loop of revision 2, with the latch out of it. We open the loop at GATE. The rail is a node of
+C_rail = 24 pF (20 pF of load and 4 pF of array drain) fed by a current source, so its pole sits at
+(g_DS + 1/R_source) / C_rail. GATE is an integrator of C_G = 20 pF (the array's C_GG, C_F and INV3's drains).
+Two paths lead back from the rail to GATE:
+
+- the proportional path, C_k = C_F + C_GD of the array, which divides the rail onto GATE by k = C_k / C_G,
+- the regulator, a transconductance gm_R (divider ratio times stage gain times the output stage's gm) that
+  rolls off at the gain stage's own pole.
+
+With both, the loop gain is
+
+.. math::
+
+   L(s) = \frac{g_m \, (s C_k + g_{m,R})}{s C_G \, (s C_{rail} + g_{DS} + 1/R_{source})} \, e^{-s \cdot 20\,ps}
+
+so the loop is a PI controller around an integrating plant. It crosses near k gm / C_rail, and the
+regulator puts its zero at gm_R / C_k, which must lie at least three times below the crossover at 20 mA.
+The 20 ps is the GATE route's delay.
+
+The array figures are from an operating point of the array at the rail's regulating level, 7200 um at
+L = 0.5 um, on a 1 kOhm source (the staircase's). At weak_cold they agree with the architecture's figures
+for revision 1's 16 slices to within 2 %. The regulator's admittance into GATE (GATE held at 0.8 V, rail at
+the level where the regulator balances INV3's NMOS) gives gm_R = 0.73 mS at weak_cold and 0.32 mS at
+strong_hot, a pole of the gain stage at about 4 MHz, and C_F of 4.45 and 5.36 pF. C_GD is 1.6 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, current
+     - gm (S)
+     - g_DS (mS)
+     - rail pole (MHz)
+     - k
+     - crossover (MHz)
+     - zero (MHz)
+     - phase margin (deg)
+   * - weak_cold, 20 mA
+     - 0.251
+     - 4.7
+     - 38
+     - 0.30
+     - 562
+     - 19
+     - 89
+   * - weak_cold, 0.5 A
+     - 1.35
+     - 29.8
+     - 204
+     - 0.30
+     - 2818
+     - 19
+     - 72
+   * - weak_cold, 1 A
+     - 1.59
+     - 39.7
+     - 270
+     - 0.30
+     - 3548
+     - 19
+     - 67
+   * - strong_hot, 20 mA
+     - 0.189
+     - 3.6
+     - 31
+     - 0.35
+     - 501
+     - 7
+     - 89
+   * - strong_hot, 0.5 A
+     - 1.06
+     - 36.1
+     - 246
+     - 0.35
+     - 2512
+     - 7
+     - 76
+   * - strong_hot, 1 A
+     - 1.30
+     - 90.5
+     - 607
+     - 0.35
+     - 3162
+     - 7
+     - 77
+
+The zero lies 25 to 70 times below the crossover, so at crossover the loop is the proportional path alone
+against the rail's pole, and the margin is 90 degrees less the GATE route's delay and the rail pole's share.
+The least margin is 67 degrees at 1 A, weak_cold. Between the gain stage's pole and the zero the phase dips
+to about -113 degrees, so the loop is not conditionally stable. We kept gm_R under 1 mS for that reason.
+In the same calculation a gm_R near 20 mS puts the zero at the crossover, and with a 4 MHz pole in the
+integral path the margin at a few mA falls under 30 degrees.
 
 Benches
 -------
