@@ -13,13 +13,13 @@ MP4_PARTS = 2
 MN4 = (1.0, 2.0, 1)
 MS = (1.0, 4.0, 1)
 MR = (8.0, 0.5, 1)
-MRN = (2.0, 1.0, 1)
+MRN = (6.0, 1.0, 1)
 RS_W = 0.5
 RS_UNIT = 300.0      # each of two stripes, b = 1
 RS1_UNITS = 4
 RS2_UNITS = 6
 RL_W = 0.5
-RL_L = 220.0         # each of four stripes, b = 3
+RL_L = 235.0         # each of four stripes, b = 3
 CS1 = 44.5
 CS2 = 35.0
 RTRIG_W = 0.5

@@ -15,8 +15,9 @@ RH_W = 0.5
 RH_L = 192.0
 RH_UNIT = 16.0
 RF_W = 0.5
-RF1_L = 130.0
+RF1_L = 138.0
 RF2_L = 242.0
+RF_UNIT_MAX = 20.0
 
 # floor plan, um
 NMOS_Y = 2.6
@@ -51,7 +52,7 @@ def draw(path):
     # HOLD load, then the HOLD divider, the two legs from one rhigh unit, interleaved
     hold_load = ResistorArray(drawing, "rppd", RH_W, RH_UNIT, [round(RH_L / RH_UNIT)], ARRAY_X, NMOS_Y + 1.5)
     rh_hold, rh_vss = hold_load.ends[0]
-    unit, counts = unit_counts([RF1_L, RF2_L])
+    unit, counts = unit_counts([RF1_L, RF2_L], longest=RF_UNIT_MAX)
     divider_x = hold_load.extent()[2] + 1.5
     divider = ResistorArray(drawing, "rhigh", RF_W, unit, counts, divider_x, NMOS_Y + 1.5)
     (rf1_hold, rf1_fbg), (rf2_fbg, rf2_vss) = divider.ends[0], divider.ends[1]

@@ -94,11 +94,11 @@ segment, interleaved in a row and joined in series, which the LVS match merges b
 | Leaf | Size (um) | Area (um2) | DRC, LVS |
 |---|---|---|---|
 | clamp_slice | 22.0 x 29.0 | 638 (16 in the array) | clean, match |
-| trigger_stage | 67.8 x 25.3 | 1,717 | clean, match |
+| trigger_stage | 70.8 x 25.3 | 1,793 | clean, match |
 | driver | 308.0 x 101.7 | 31,336 | clean, match |
 
-The figures come from `signoff run signoff/LEAF.toml`. In trigger_stage the HOLD divider's legs (130 and
-242 um) are 7 and 13 segments of 18.57 um, so RF2 is drawn 0.24 % short, and the rppd HOLD load is 12
+The figures come from `signoff run signoff/LEAF.toml`. In trigger_stage the HOLD divider's legs (138 and
+242 um) are 8 and 14 segments of 17.25 um, so RF2 is drawn 0.21 % short, and the rppd HOLD load is 12
 segments of 16 um. In the driver, INV3's PMOS is drawn as two halves of 1000 um, and the regulator's divider
 units lie as rows of 300 um under the driver, with RS1's and RS2's units interleaved and the load resistor on
 top. The compensation capacitors sit above the rows' left end. These rows and capacitors take most of the
