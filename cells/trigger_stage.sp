@@ -9,7 +9,7 @@ XMN1 TRIG RC VSS VSS sg13_hv_nmos w=4u l=0.45u
 
 * INV_FB
 * Its trip must sit at least 20 mV below INV1's, so the latch lets go and RC snaps to the
-* rail before TRIG moves. The weak PMOS against the pull-down resistor puts it 56 to 110 mV
+* rail before TRIG moves. The weak PMOS against the pull-down resistor puts it 50 to 115 mV
 * below INV1's over the corners and seeds.
 XMP2 HOLD RC VDD VDD sg13_hv_pmos w=4u l=0.45u
 XMN2 HOLD RC VSS VSS sg13_hv_nmos w=1u l=0.45u

@@ -159,8 +159,8 @@ of its DC ratio from 20 ns on.
 
 **rhigh in the gain stage's load spread V_reg.** rhigh moves from 0.66 to 1.6 MOhm over the five corners, and
 with it the current MS must sink at V_reg, so V_reg spanned 1.44 to 1.95 V. An rppd load (45 to 57 kOhm for
-the same 100 um over the corners) and MS at the bias where its corners spread least gave 1.45 to 1.94 V on 10
-seeds at weak_cold and strong_hot.
+the same 100 um over the corners) and MS at the bias where its corners spread least gave 1.431 to 1.920 V on 10
+seeds at each of the five corners.
 
 **A diode at the divider's foot was tried and dropped.** It cut the spread of V_reg to 0.32 V on the slow
 sweep, but on an unpowered rail the foot charges through megohms for about a microsecond, so the tap read low
@@ -262,8 +262,9 @@ The zero lies 25 to 70 times below the crossover, so at crossover the loop is th
 against the rail's pole, and the margin is 90 degrees less the GATE route's delay and the rail pole's share.
 The least margin is 67 degrees at 1 A, weak_cold. Between the gain stage's pole and the zero the phase dips
 to about -113 degrees, so the loop is not conditionally stable. We kept gm_R under 1 mS for that reason.
-In the same calculation a gm_R near 20 mS puts the zero at the crossover, and with a 4 MHz pole in the
-integral path the margin at a few mA falls under 30 degrees.
+In the same calculation a gm_R of 20 mS leaves 8 degrees at 20 mA and is unstable below it. With our 0.73 mS
+the margin is above 45 degrees from 20 mA up, but at 5 mA (g_m 5 mS, 1.5 kOhm source) it falls to 33 degrees,
+which the staircase does not reach and the HBM tail passes through.
 
 Benches
 -------
