@@ -148,8 +148,9 @@ path moves it by only 0.3 of the rail's change, so the rail fell to 1.0 V. With 
 carries a few uA, and the rail took 750 ns to climb back (swing 0.31 to 0.40 V at tt). A 1u/0.45u NMOS settled
 every step (worst 4 mV) but climbed at about 20 V/us after the latch let go and overshot by 0.3 V. We kept the
 1u/2u NMOS and added a small NMOS (MRN) from GATE to VSS on the gain stage's output. It conducts only while the
-rail is below V_reg, so the climb slows down as the rail nears V_reg, and every step settles. With a 4 um MRN the climb after
-release reached about 12 V/us at its fastest (tt), against the architecture's 10 V/us.
+rail is below V_reg, so the climb slows down as the rail nears V_reg, and every step settles. With the kept 6 um MRN the climb after
+release peaks at 10.3 V/us at tt (1.42 V to 1.87 V), and the recovery from the deepest dip (1.0 V, the step
+from 0.5 A to 0.2 A) at 12.1 V/us, against the architecture's 10 V/us. Neither fired the trigger.
 
 **The tap of the divider read low for microseconds.** With 0.6 and 0.4 pF across the legs the tap sat at 0.54 of
 the rail instead of 0.6 through the whole staircase, and the rail regulated 0.2 V above v_reg. The rhigh bodies
