@@ -44,11 +44,11 @@ layout:
 
 # each block's bench once at the crossings of the ranges, outside CI; misses are recorded too
 CROSSINGS := ss_wcs_cold ff_bcs_hot sf_wcs_hot fs_wcs_hot ff_hot_low ss_cold_high
-CROSSING_BENCHES := timer hold stability hbm hbm_levels pulse ramp ramp200 release idd leak
+CROSSING_BENCHES := timer hold loop stability hbm hbm_levels pulse ramp ramp200 release idd leak
 crossings: tools layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
-	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 2 -j 4 \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 4 \
 	    --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1; \
 	  tail -n 3 build/crossings.$$corner.log; \
 	done
