@@ -48,7 +48,7 @@ CROSSING_BENCHES := timer hold loop stability hbm hbm_levels pulse ramp ramp200 
 crossings: tools layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
-	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 4 \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 2 -j 4 \
 	    --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1; \
 	  tail -n 3 build/crossings.$$corner.log; \
 	done
