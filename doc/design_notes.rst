@@ -314,9 +314,9 @@ Planted fault
 -------------
 
 Revision 1's planted fault, M_FB at minimum length, no longer reaches idd_tt in revision 2. With INV_FB's
-trip below INV1's, a 20 ns power-up to 1.2 V leaves RC near 0.26 V at the end of the ramp, close to INV_FB's
+trip below INV1's, a 20 ns power-up to 1.2 V leaves RC at about 0.26 V (by hand) at the end of the ramp, close to INV_FB's
 trip, so the latch does not set firmly, and the clamp lets go whatever M_FB's strength. In a scratch copy
-M_FB at minimum length, M_FB ten times wider and M_FB's gate on HOLD all read 0.288 uA at tt, although the
+M_FB at minimum length, M_FB ten times wider and M_FB's gate on HOLD read 0.288 to 0.289 uA at tt, although the
 last two put V_rel at 1.13 to 1.20 V. The fault now aimed at idd_tt is the regulator's gain-stage NMOS at
 minimum length. It conducts at the tap's 0.72 V and reads 1.37 uA at tt against 1 uA (``signoff sim
 signoff/jalon_clamp.toml idd --corner tt`` on the patched copy, extracted leaves).
