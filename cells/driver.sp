@@ -25,23 +25,23 @@ XMN4 GATE DRV VSS VSS sg13_hv_nmos w=1u l=2u
 * 18 MOhm of rhigh units, 0.07 uA at 1.2 V. The caps set the tap's ratio from the event's
 * first nanosecond on. C1 is larger than the resistor ratio asks, because the rhigh bodies
 * and MS's gate load the tap; it was trimmed on a step so that the tap stays within 2 %.
-XRS1A VDD S1 VSS rhigh w=0.5u l=300u b=1
-XRS1B S1 S2 VSS rhigh w=0.5u l=300u b=1
-XRS1C S2 S3 VSS rhigh w=0.5u l=300u b=1
-XRS1D S3 SENSE VSS rhigh w=0.5u l=300u b=1
-XRS2A SENSE S4 VSS rhigh w=0.5u l=300u b=1
-XRS2B S4 S5 VSS rhigh w=0.5u l=300u b=1
-XRS2C S5 S6 VSS rhigh w=0.5u l=300u b=1
-XRS2D S6 S7 VSS rhigh w=0.5u l=300u b=1
-XRS2E S7 S8 VSS rhigh w=0.5u l=300u b=1
-XRS2F S8 VSS VSS rhigh w=0.5u l=300u b=1
+XRS1A VDD S1 VSS rhigh w=0.5u l=100u b=5
+XRS1B S1 S2 VSS rhigh w=0.5u l=100u b=5
+XRS1C S2 S3 VSS rhigh w=0.5u l=100u b=5
+XRS1D S3 SENSE VSS rhigh w=0.5u l=100u b=5
+XRS2A SENSE S4 VSS rhigh w=0.5u l=100u b=5
+XRS2B S4 S5 VSS rhigh w=0.5u l=100u b=5
+XRS2C S5 S6 VSS rhigh w=0.5u l=100u b=5
+XRS2D S6 S7 VSS rhigh w=0.5u l=100u b=5
+XRS2E S7 S8 VSS rhigh w=0.5u l=100u b=5
+XRS2F S8 VSS VSS rhigh w=0.5u l=100u b=5
 XCS1 VDD SENSE cap_cmim w=44.5u l=44.5u
 XCS2 SENSE VSS cap_cmim w=35u l=35u
 
 * gain stage
 * The load is about 0.5 MOhm of rppd, because rhigh's 2.4 times corner range spread V_reg.
 * MS works near the bias where its corners spread least.
-XRL VDD REGN VSS rppd w=0.5u l=235u b=3
+XRL VDD REGN VSS rppd w=0.5u l=58.75u b=15
 XMS REGN SENSE VSS VSS sg13_hv_nmos w=1u l=4u
 
 * output stage

@@ -15,11 +15,13 @@ MS = (1.0, 4.0, 1)
 MR = (8.0, 0.5, 1)
 MRN = (6.0, 1.0, 1)
 RS_W = 0.5
-RS_UNIT = 300.0      # each of two stripes, b = 1
+RS_UNIT = 100.0      # each of six stripes, b = 5
+RS_BENDS = 5
 RS1_UNITS = 4
 RS2_UNITS = 6
 RL_W = 0.5
-RL_L = 235.0         # each of four stripes, b = 3
+RL_L = 58.75         # each of sixteen stripes, b = 15
+RL_BENDS = 15
 CS1 = 44.5
 CS2 = 35.0
 RTRIG_W = 0.5
@@ -30,12 +32,25 @@ CF = 55.0
 # floor plan, um
 NMOS_Y = 2.6
 PMOS_Y = 29.6
-CAP_X = 118.0
-CAPS_Y = 28.5
 RISER_PITCH = 1.5
 BAND = [("SENSE", 0.4), ("REGN", 0.4), ("VSS", 2.0), ("TRIG", 0.4), ("DRV", 0.4), ("GATE", 2.0), ("VDD", 2.0)]
 BAND_Y0 = 14.0
 BAND_GAP = 0.8
+
+# The divider's rows lie below the MOS rows with their heads at the right, and RL sits in the
+# free end of the NMOS row. Risers coming up from below cross the band halfway between the
+# PMOS risers coming down (MP4's comb at 1.5 um), so each of their x values is on that grid.
+FIELD_X = 101.3
+FIELD_TOP = -1.5
+FIELD_ENDS = [104.55, 106.05, 110.4, 111.2]
+RL_X = 100.9
+RL_Y = 1.6
+RL_ENDS = [101.55, 103.05]
+CS1_AT = (0.6, -47.0)
+CS1_EXITS = (24.05, 31.55, -0.9)     # top plate, bottom plate, landing y
+CS2_AT = (1.0, 17.0)
+SENSE_ISLAND_X = 27.0
+CF_AT = (58.5, -3.0)
 
 
 def band():
@@ -93,22 +108,18 @@ def draw(path):
     ntap_high = drawing.tap("ntap1", 1.0, pmos_top + 1.2, 114.0, pmos_top + 2.2)
     drawing.rect("NWell", 0.5, PMOS_Y - 3.1, 114.5, pmos_top + 2.7)
 
-    # C_F, top plate on VDD
-    cap = drawing.device("cmim", w=f"{CF:g}u", l=f"{CF:g}u")
-    drawing.place(cap, CAP_X, 0.0)
+    # divider rows from one rhigh unit, interleaved, and RL beside the NMOS
+    units = [(leg, "rhigh", RS_W, RS_UNIT, RS_BENDS) for leg in interleave([RS1_UNITS, RS2_UNITS])]
+    field = ResistorRows(drawing, units, FIELD_X, FIELD_TOP - rows_height(units), FIELD_ENDS, right=True)
+    (rs1_vdd, rs1_sense), (rs2_sense, rs2_vss) = field.ends[0], field.ends[1]
+    load = ResistorRows(drawing, [(0, "rppd", RL_W, RL_L, RL_BENDS)], RL_X, RL_Y, RL_ENDS, right=True)
+    rl_vdd, rl_regn = load.ends[0]
 
-    # rail sense below the driver: the two legs from one rhigh unit, interleaved, with the load
-    # resistor on top; the compensation capacitors above the legs' left end, brought out downwards
-    units = [(leg, "rhigh", RS_W, RS_UNIT, 1) for leg in interleave([RS1_UNITS, RS2_UNITS])]
-    units.append((2, "rppd", RL_W, RL_L, 3))
-    rows_x = -10.5 - CS1 - 3.0 - CS2
-    columns = [rows_x - 2.8 - 0.8 * k for k in range(6)]
-    rows = ResistorRows(drawing, units, rows_x, -3.2 - rows_height(units), columns)
-    (rs1_vdd, rs1_sense), (rs2_sense, rs2_vss), (rl_vdd, rl_regn) = rows.ends[0], rows.ends[1], rows.ends[2]
-    cs1_x = -10.5 - CS1
-    cs2_x = cs1_x - 3.0 - CS2
-    cs1_vdd, cs1_sense = mim(drawing, CS1, cs1_x, CAPS_Y, cs1_x + 3.0, cs1_x + 6.0, CAPS_Y - 1.6)
-    cs2_sense, cs2_vss = mim(drawing, CS2, cs2_x, CAPS_Y, cs2_x + 3.0, cs2_x + 6.0, CAPS_Y - 1.6)
+    # capacitors stacked over the divider and the MOS rows
+    top_x, bottom_x, exit_y = CS1_EXITS
+    cs1_vdd, cs1_sense = mim(drawing, CS1, *CS1_AT, top_x, bottom_x, exit_y)
+    drawing.place(drawing.device("cmim", w=f"{CS2:g}u", l=f"{CS2:g}u"), *CS2_AT)
+    drawing.place(drawing.device("cmim", w=f"{CF:g}u", l=f"{CF:g}u"), *CF_AT)
 
     tracks, widths = band()
     risers = comb(mn3, ("TRIG", "VSS", "DRV"), 2.8) + comb(mp3, ("TRIG", "VDD", "DRV"), 2.8)
@@ -121,28 +132,34 @@ def draw(path):
         ("TRIG", rtrig.ends[0][0], rtrig.head_x(0)), ("VSS", rtrig.ends[0][1], rtrig.head_x(1)),
         ("VSS", mrn.source[0], mrn.stripe(0)), ("REGN", mrn.gate, 38.34), ("GATE", mrn.drain[0], mrn.stripe(1)),
         ("REGN", mr.gate, 107.0), ("VDD", mr.source[0], mr.stripe(0)), ("GATE", mr.drain[0], mr.stripe(1)),
-        ("VDD", rs1_vdd, columns[0]), ("SENSE", rs1_sense, columns[1]),
-        ("SENSE", rs2_sense, columns[2]), ("VSS", rs2_vss, columns[3]),
-        ("VDD", rl_vdd, columns[4]), ("REGN", rl_regn, columns[5]),
-        ("VDD", cs1_vdd, cs1_x + 3.0), ("SENSE", cs1_sense, cs1_x + 6.0),
-        ("SENSE", cs2_sense, cs2_x + 3.0), ("VSS", cs2_vss, cs2_x + 6.0),
+        ("VDD", rs1_vdd, rs1_vdd[0] + 0.2), ("SENSE", rs1_sense, rs1_sense[0] + 0.2),
+        ("SENSE", rs2_sense, rs2_sense[0] + 0.2), ("VSS", rs2_vss, rs2_vss[0] + 0.2),
+        ("VDD", rl_vdd, rl_vdd[0] + 0.2), ("REGN", rl_regn, rl_regn[0] + 0.2),
+        ("VDD", cs1_vdd, top_x), ("SENSE", cs1_sense, bottom_x),
     ]
     boxes = drawing.route(tracks, risers, widths)
 
-    # GATE onto the bottom plate, Metal4 to Metal5 clear of the MIM
-    gate = boxes["GATE"]
-    drawing.rect("Metal4", gate[2] - 1.0, gate[1], CAP_X - 0.7, gate[3])
-    drawing.rect("Metal5", CAP_X - 3.0, gate[1], CAP_X, gate[3])
-    drawing.vias(4, CAP_X - 3.0, gate[1], CAP_X - 0.7, gate[3])
-
-    # VDD onto the top plate through a Metal5 island and TopMetal1
-    vdd = boxes["VDD"]
-    island = (CAP_X - 4.0, vdd[1], CAP_X - 1.5, vdd[1] + 2.6)
-    drawing.rect("Metal4", vdd[2] - 1.0, vdd[1], CAP_X - 1.7, vdd[3])
+    # C_F: GATE up to the bottom plate where its track runs under it, VDD onto the top plate
+    # through a Metal5 island left of the plate
+    cf_x, cf_y = CF_AT
+    gate, vdd = boxes["GATE"], boxes["VDD"]
+    drawing.vias(4, max(gate[0], cf_x), gate[1], min(gate[2], cf_x + CF), gate[3])
+    island = (cf_x - 4.0, vdd[1], cf_x - 1.5, vdd[3])
     drawing.rect("Metal5", *island)
-    drawing.vias(4, island[0], vdd[1], CAP_X - 1.7, vdd[3])
-    drawing.rect("TopMetal1", island[0], island[1], CAP_X + 2.0, island[3])
+    drawing.vias(4, *island)
+    drawing.rect("TopMetal1", island[0], island[1], cf_x + 2.0, island[3])
     drawing.vias_top(island)
+
+    # CS2: VSS up to the bottom plate, SENSE onto the top plate through an island below it
+    cs2_x, cs2_y = CS2_AT
+    vss, sense = boxes["VSS"], boxes["SENSE"]
+    drawing.vias(4, max(vss[0], cs2_x), vss[1], min(vss[2], cs2_x + CS2), vss[3])
+    island = (SENSE_ISLAND_X, sense[1] - 0.1, SENSE_ISLAND_X + 0.62, sense[1] + 0.52)
+    drawing.rect("Metal5", *island)
+    drawing.vias(4, island[0], sense[1], island[2], sense[3])
+    centre = (island[0] + 0.31, island[1] + 0.31)
+    drawing.rect("TopVia1", centre[0] - 0.21, centre[1] - 0.21, centre[0] + 0.21, centre[1] + 0.21)
+    drawing.rect("TopMetal1", centre[0] - 0.82, centre[1] - 0.63, centre[0] + 0.82, cs2_y + 2.0)
 
     for net in ("VDD", "VSS", "TRIG", "GATE"):
         drawing.pin("Metal4", net, *boxes[net])

@@ -297,26 +297,27 @@ class ResistorRows:
     units lists (leg, pcell, width, l, b) from the bottom row up; the units of one leg are joined in
     series in that order by a Metal2 column of the leg, left of the heads. Each leg's two ends are
     brought out on Metal1 to a column of their own (end_x), as Metal2 landings: ends[leg] = (first, last).
+    With right set, the rows are mirrored: heads and columns lie right of x and the stripes run left.
     """
 
     STRIPE_PITCH = 0.68      # w + ps at w = 0.5 um
     GAP = 0.62
 
-    def __init__(self, drawing, units, x, y, end_x):
-        self.x = x
+    def __init__(self, drawing, units, x, y, end_x, right=False):
+        self.x, self.right = x, right
         self.rows = []
         row_y = y
         for leg, pcell, width, length, bends in units:
             cell = drawing.device(pcell, w=f"{width:g}u", l=f"{length:g}u", b=str(bends))
             span = bends * self.STRIPE_PITCH
-            drawing.place(cell, x, row_y + span + 0.7, rotation=270)
+            drawing.place(cell, x, row_y + span + 0.7, rotation=270, mirror=right)
             self.rows.append((leg, row_y, span))
             row_y += span + 0.9 + self.GAP
         self.top = row_y - self.GAP
         self.ends = {}
         end_columns = iter(end_x)
         for n, leg in enumerate(sorted({row[0] for row in self.rows})):
-            column = x - 1.2 - 0.8 * n
+            column = x + 1.2 + 0.8 * n if right else x - 1.2 - 0.8 * n
             rows = [i for i, row in enumerate(self.rows) if row[0] == leg]
             first = self.stub(drawing, rows[0], False, next(end_columns))
             last = self.stub(drawing, rows[-1], True, next(end_columns))
@@ -330,7 +331,10 @@ class ResistorRows:
         """Metal1 from one head of a row to a column, and a Metal2 pad there."""
         _, row_y, span = self.rows[row]
         centre = row_y + 0.45 + (span if upper else 0.0)
-        drawing.rect("Metal1", column - 0.2, centre - 0.15, self.x - 0.15, centre + 0.15)
+        if self.right:
+            drawing.rect("Metal1", self.x + 0.15, centre - 0.15, column + 0.2, centre + 0.15)
+        else:
+            drawing.rect("Metal1", column - 0.2, centre - 0.15, self.x - 0.15, centre + 0.15)
         pad = (column - 0.2, centre - 0.2, column + 0.2, centre + 0.2)
         drawing.rect("Metal1", *pad)
         drawing.rect("Metal2", *pad)
