@@ -1,4 +1,4 @@
-"""rc_timer: R_T as one straight rppd stripe, C_T as a cmim beside its RC end (cells/rc_timer.sp)."""
+"""rc_timer: R_T as a bent rppd under C_T, both heads below the cap (cells/rc_timer.sp)."""
 import os
 import sys
 
@@ -13,20 +13,21 @@ TV1_TM1_ENC = 0.42   # TV1.d
 
 # ---------------------------------------------------------------- devices
 R_W = 0.5
-R_L = 96.0
+R_L = 24.0           # each of four stripes, b = 3
+R_BENDS = 3
 CAP = 23.0
 
 # ---------------------------------------------------------------- placement, um
-R_ORIGIN = (3.0, 2.0)        # rppd body from (3, 2) to (3.5, 98); VDD head below, RC head above
-TIE = (5.5, 0.0, 1.0, 100.0)         # ptap1 strip: x, y, w, l
-CAP_ORIGIN = (9.0, 76.0)     # MIM from (9, 76) to (32, 99); its Metal5 plate reaches 0.6 um further
-RC_PAD = (1.8, 100.5, 4.8, 103.5)     # via stack from the RC head up to TopMetal1
-RC_HEAD = (3.02, 98.13, 3.48, 98.43)
-VDD_HEAD = (3.02, 1.57, 3.48, 1.87)
-VSS_PAD = (5.6, 80.0, 8.6, 83.0)     # via stack from the tie up to the cap's Metal5 plate
-# TopMetal1 leaves the cap across its upper edge, then runs 1.64 um clear of the plate's own
-# TopMetal1 (TM1.b) and 0.6 um clear of the MIM (MIM.e) to the RC stack.
-TM1_RUN = [(1.8, 100.5, 14.0, 103.5), (10.0, 98.0, 14.0, 103.5)]
+R_ORIGIN = (3.0, 4.0)        # stripes from y 4 to about 29 under the MIM, heads below them
+CAP_ORIGIN = (1.0, 5.0)      # MIM from (1, 5) to (24, 28); its Metal5 plate reaches 0.6 um further
+VDD_HEAD = (3.02, 3.53, 3.48, 3.87)
+RC_HEAD = (5.06, 3.53, 5.52, 3.87)
+# The RC stack stays below the cap with its Metal5 1.1 um clear of the bottom plate, and
+# TopMetal1 runs from the stack up into the top plate.
+RC_PAD = (4.5, 0.3, 7.5, 3.3)
+TM1_RUN = (4.5, 0.3, 7.5, 7.0)
+TIE = (12.0, 1.0, 3.0, 1.0)          # ptap1: x, y, w, l
+VSS_PAD = (12.0, 0.0, 15.0, 3.0)     # via stack from the tie up to Metal5, then into the plate
 
 
 def _grid(value):
@@ -70,7 +71,7 @@ def draw(path):
     drawing = Drawing("rc_timer")
 
     # devices
-    resistor = drawing.device("rppd", w=f"{R_W:g}u", l=f"{R_L:g}u", b="0")
+    resistor = drawing.device("rppd", w=f"{R_W:g}u", l=f"{R_L:g}u", b=str(R_BENDS))
     drawing.place(resistor, *R_ORIGIN)
     tie_x, tie_y, tie_w, tie_l = TIE
     tie = drawing.device("ptap1", w=f"{tie_w:g}u", l=f"{tie_l:g}u")
@@ -78,15 +79,14 @@ def draw(path):
     cap = drawing.device("cmim", w=f"{CAP:g}u", l=f"{CAP:g}u")
     drawing.place(cap, *CAP_ORIGIN)
 
-    # RC: resistor head up to the cap's top plate
-    drawing.rect("Metal1", RC_HEAD[0], RC_HEAD[1], RC_HEAD[2], RC_PAD[1] + 0.5)
+    # RC: resistor head down to its stack, TopMetal1 up into the top plate
+    drawing.rect("Metal1", RC_HEAD[0], RC_PAD[3] - 0.5, RC_HEAD[2], RC_HEAD[3])
     _stack(drawing, RC_PAD, "TopMetal1")
-    for run in TM1_RUN:
-        drawing.rect("TopMetal1", *run)
+    drawing.rect("TopMetal1", *TM1_RUN)
 
-    # VSS: tie up to the cap's bottom plate
+    # VSS: tie up to the bottom plate
     _stack(drawing, VSS_PAD, "Metal5")
-    drawing.rect("Metal5", VSS_PAD[0], VSS_PAD[1], CAP_ORIGIN[0], VSS_PAD[3])
+    drawing.rect("Metal5", VSS_PAD[0], VSS_PAD[1], VSS_PAD[2], CAP_ORIGIN[1])
 
     # labels
     drawing.label("Metal1.text", "VDD", (VDD_HEAD[0] + VDD_HEAD[2]) / 2, (VDD_HEAD[1] + VDD_HEAD[3]) / 2)
