@@ -308,3 +308,7 @@ extracted stage, so a patch to cells/trigger_stage.sp alone no longer reached th
 (``signoff run signoff/jalon_clamp.toml --only faults``). The fault now changes the netlist and
 layout/trigger_stage.py together and is built with ``make layout``. In a scratch copy with both changes, the
 idd bench at tt read 251,849 uA against the 1 uA limit.
+
+**A TopMetal1 strap under the minimum width.** When CS2 moved over the MOS rows, its top plate reached SENSE
+through a TopMetal1 strap drawn around a single TopVia1 (1.26 um wide), and DRC reported TM1.a (1.64 um). The
+strap is now drawn 1.64 um wide.

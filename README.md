@@ -94,17 +94,24 @@ segment, interleaved in a row and joined in series, which the LVS match merges b
 | Leaf | Size (um) | Area (um2) | DRC, LVS |
 |---|---|---|---|
 | clamp_slice | 22.0 x 29.0 | 638 (16 in the array) | clean, match |
+| rc_timer | 24.2 x 29.0 | 703 | clean, match |
 | trigger_stage | 70.8 x 25.3 | 1,793 | clean, match |
-| driver | 308.0 x 101.7 | 31,336 | clean, match |
+| driver | 114.5 x 102.7 | 11,760 | clean, match |
 
 The figures come from `signoff run signoff/LEAF.toml`. In trigger_stage the HOLD divider's legs (138 and
 242 um) are 8 and 14 segments of 17.25 um, so RF2 is drawn 0.21 % short, and the rppd HOLD load is 12
-segments of 16 um. In the driver, INV3's PMOS is drawn as two halves of 1000 um, and the regulator's divider
-units lie as rows of 300 um under the driver, with RS1's and RS2's units interleaved and the load resistor on
-top. The compensation capacitors sit above the rows' left end. These rows and capacitors take most of the
-driver's area, which is well over the 22,000 um2 budget for the whole clamp.
+segments of 16 um. In the driver, INV3's PMOS is drawn as two halves of 1000 um. The regulator's ten divider
+units are bent into six stripes of 100 um each (l=100u b=5) and lie as rows under the MOS rows, with RS1's
+and RS2's units interleaved. The bends add about 0.5 % to every unit, so the tap ratio holds. The load
+resistor (l=58.75u b=15) fills the free end of the NMOS row. The capacitors are stacked over the rest rather
+than placed beside it: CS1 over the divider rows, and CS2 and C_F over the MOS rows, where the VSS and GATE
+tracks reach their bottom plates through Via4. In rc_timer, R_T is four stripes of 24 um (l=24u b=3) under
+C_T. The drawn leaves add up to about 24,500 um2 (16 slices, rc_timer, trigger_stage and the driver), which is
+still over the 22,000 um2 budget for the whole clamp.
 
 ![trigger_stage](doc/img/trigger_stage.png)
+
+![rc_timer](doc/img/rc_timer.png)
 
 ![driver](doc/img/driver.png)
 
