@@ -307,8 +307,12 @@ of the device so that any length of M_FB routes.
 **The planted fault stopped failing.** Once trigger_stage had its layout key, the top level simulated the
 extracted stage, so a patch to cells/trigger_stage.sp alone no longer reached the run and idd_tt stayed met
 (``signoff run signoff/jalon_clamp.toml --only faults``). The fault now changes the netlist and
-layout/trigger_stage.py together and is built with ``make layout``. In a scratch copy with both changes, the
+layout/trigger_stage.py together and is built with ``make layout``. In a scratch copy with both changes and revision 1's sizes, the
 idd bench at tt read 251,849 uA against the 1 uA limit.
+
+**A TopMetal1 strap under the minimum width.** When CS2 moved over the MOS rows, its top plate reached SENSE
+through a TopMetal1 strap drawn around a single TopVia1 (1.26 um wide), and DRC reported TM1.a (1.64 um). The
+strap is now drawn 1.64 um wide.
 
 Planted fault
 -------------
