@@ -127,7 +127,7 @@ make test       # signoff run on every configuration in signoff/, the ramp200 st
 ```
 
 `make test` fails on SIGNOFF FAIL or a failed test. `make BENCH CORNER=name` runs one bench at one corner
-(hbm, hbm_fast, pulse, stability, ramp, ramp200, release, hold, loop, idd, leak), and exits 1 when that bench misses
+(hbm, hbm_levels, hbm_fast, pulse, stability, ramp, ramp200, release, hold, loop, timer, idd, leak), and exits 1 when that bench misses
 a row. `make plots` redraws the figures, `make netlist` regenerates cells/jalon_clamp.sp, and `make cpu` reruns
 every run that the last `make test` left, one at a time, to measure its CPU time. CI (`.ci/run`) runs the same
 install script and then `make test`.
