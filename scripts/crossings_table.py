@@ -27,8 +27,19 @@ def corners(path):
     return [corner["name"] for corner in tomllib.loads(path.read_text()).get("corner", [])]
 
 
-def read_corner(folder):
-    """Rows of one crossing: name -> (value, unit, status, netlist)."""
+def read_corner(corner_folder):
+    """Rows of one crossing from each of its runs (seeded and nominal)."""
+    runs = sorted(path for path in corner_folder.iterdir() if path.is_dir()) if corner_folder.is_dir() else []
+    if not runs:
+        sys.exit(f"no runs in {corner_folder}")
+    rows = {}
+    for run in runs:
+        rows.update(read_run(run))
+    return rows
+
+
+def read_run(folder):
+    """Rows of one run: name -> (value, unit, status, netlist)."""
     table = folder / "spec/table.md"
     values = folder / "spec/values.csv"
     if not table.is_file() or not values.is_file():
@@ -75,7 +86,7 @@ def main():
         "",
         "Each figure comes from one run of `make crossings` (``signoff sim crossings/crossings.toml``",
         "at one crossing a call, two mismatch seeds for the rows that have seeds, the worst of them",
-        "shown) and keeps the status that signoff gave it. A row that the specification sets at one",
+        "shown, and the loop bench once without seeds) and keeps the status that signoff gave it. A row that the specification sets at one",
         "corner alone (idd_tt, leak_hot, rc_product) is shown for information. The netlist column",
         "says whether the run used the schematic or extracted leaves.",
         "",
