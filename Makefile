@@ -23,7 +23,7 @@ $(PYTHON): requirements.txt
 	touch $(PYTHON)
 
 # one bench at one corner: make hbm CORNER=weak_cold
-$(BENCHES): tools
+$(BENCHES): tools layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 benches: $(BENCHES)

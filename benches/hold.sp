@@ -2,10 +2,10 @@ Release and regulating levels of the clamp, rail swept slowly from a stiff sourc
 .include cells/trigger.sp
 .include cells/jalon_clamp.sp
 
-* supply: fast edge to 2.5 V, held, down to 1.0 V and back up to 2.05 V at 7.5 mV/us
+* supply: fast edge to 2.5 V, held, down to 1.0 V and back up to 2.05 V at 15 mV/us
 * The 0.1 Ohm source keeps the array's current from moving the rail; at 0.2 Ohm the
 * tail loop bounced the rail and blurred v_rel.
-Vsup sup 0 pwl(0 0 5n 2.5 1u 2.5 201u 1.0 341u 2.05)
+Vsup sup 0 pwl(0 0 5n 2.5 1u 2.5 101u 1.0 171u 2.05)
 Rsup sup rail 0.1
 
 * rail: 20 pF core load, clamp fed through the current sense
@@ -24,15 +24,15 @@ Xprobe_load pvdd ptrig pgate 0 driver
 .control
 save v(vdd) i(vsense) v(xdut.xtrig.xstage.hold) v(xdut.xtrig.trig)
 save v(pvdd) v(prc) v(ptrig) v(xprobe.hold)
-tran 1n 341u 0 50n
-let reached_end = time[length(time) - 1] ge 341u - 1p
+tran 1n 171u 0 50n
+let reached_end = time[length(time) - 1] ge 171u - 1p
 let isense = i(vsense)
 
 * release on the way down, where HOLD falls through half the rail
 * Each crossing is looked for only where a max or min shows it exists, so no
 * measure fails and none keeps a stale value.
 let hold_margin = v(xdut.xtrig.xstage.hold) - 0.5*v(vdd)
-meas tran hold_margin_min min hold_margin from=1u to=201u
+meas tran hold_margin_min min hold_margin from=1u to=101u
 set v_rel = failed
 let rel_found = 0
 if reached_end and hold_margin_min lt 0
@@ -41,16 +41,16 @@ if reached_end and hold_margin_min lt 0
   let rel_found = 1
 end
 let trig_margin = v(xdut.xtrig.trig) - 0.5*v(vdd)
-meas tran trig_margin_min min trig_margin from=1u to=201u
+meas tran trig_margin_min min trig_margin from=1u to=101u
 if reached_end and trig_margin_min lt 0
   meas tran v_trig find v(vdd) when trig_margin=0 fall=1 td=1u
 end
 
 * regulator on the way up, where the clamp's current rises through 1 mA
-meas tran isense_up_max max isense from=201u to=341u
+meas tran isense_up_max max isense from=101u to=171u
 set v_reg = failed
 if reached_end and isense_up_max gt 1m
-  meas tran reg_cross find v(vdd) when isense=1m rise=1 td=201u
+  meas tran reg_cross find v(vdd) when isense=1m rise=1 td=101u
   set v_reg = "$&reg_cross"
 end
 

@@ -63,6 +63,11 @@ which agrees with 0.02 Ohm to 1 mV.
 **A fast sweep read v_rel low.** The trigger slows down near its release point, so a 20 us sweep read 13 mV
 low. The sweep now takes 200 us and is within about 2 mV of a 600 us sweep.
 
+**The hold bench took half of CI's CPU.** With the regulator's up-sweep added, one hold run took 85 to 94 s
+and its 50 runs about 70 CPU-minutes of the 146 in the whole run. The sweep now runs at 15 mV/us (100 us
+down, 70 us up). Against 7.5 mV/us, at tt and strong_hot with two seeds each, v_rel reads 2 to 3 mV lower,
+v_reg 4 to 7 mV higher and trip_gap_v 0.3 mV lower, all far inside their margins.
+
 Regulating loop
 ---------------
 
@@ -170,6 +175,19 @@ and the staircase settled near 3 V.
 **The latch let go inside a measured window at strong_hot.** On the 0.5 A step the latched rail sat at 1.41 V,
 50 mV under V_rel, and M_FB took 200 ns to let go, which put the hand-over in the window (ripple 0.20 V). The
 latch divider's top leg went from 130 to 138 um, which raises V_rel by about 40 mV.
+
+**loop_ripple misses on the extracted leaves.** On the schematic with MRN the row was met at every corner
+(worst 0.080 V at strong_hot). With all four leaves extracted and the driver compacted (the clean-clone run of
+commit 9d34142) it reads 0.132 V at strong_hot and 0.109 V at weak_hot (0.080 V weak_cold, 0.065 V strong_cold,
+0.055 V tt), while loop_pm stays at 110 to 113 degrees, so this is no limit cycle. A waveform of the strong_hot
+run shows where it comes from. On the 0.5 A step the array at full gate holds the rail at 1.407 V, only about
+75 mV below V_rel, so R_T lifts RC slowly against M_FB and TRIG falls only 190 ns into the step. The regulator
+then takes over, the rail rises to 1.566 V and settles towards 1.533 V inside the 200 ns window that the row
+reads. On the next step (0.2 A) the rail dips to 0.92 V before MRN has pulled GATE down, overshoots to 1.57 V
+and still swings by 0.0999 V inside the window. The three attempts on the new structure are the three pull-downs
+above (INV3's NMOS at 1u/2u, at 1u/0.45u, and MRN), and the row stays in signoff/pending with its figure. A fix
+would have to shorten the hand-over near V_rel, for example with a release that does not slow down as the rail
+nears V_rel, and that is left open.
 
 Tail loop hand calculation
 --------------------------

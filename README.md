@@ -113,6 +113,8 @@ tracks reach their bottom plates through Via4. In rc_timer, R_T is four stripes 
 C_T. The drawn leaves add up to about 24,500 um2 (16 slices, rc_timer, trigger_stage and the driver), which is
 still over the 22,000 um2 budget for the whole clamp.
 
+![clamp_slice](doc/img/clamp_slice.png)
+
 ![trigger_stage](doc/img/trigger_stage.png)
 
 ![rc_timer](doc/img/rc_timer.png)
@@ -121,16 +123,16 @@ still over the 22,000 um2 budget for the whole clamp.
 
 ## Set-up and commands
 
-The project needs `signoff`, the sign-off command, installed on the machine, and the IHP SG13G2 kit under
-`$PDK_ROOT`. Both commands below first install ngspice, make and python3-venv with apt where they are missing
+The project needs `signoff`, the sign-off command, installed on the machine, the IHP SG13G2 kit under
+`$PDK_ROOT`, and a Python with KLayout's module (`$PYTHON_EXE`), which draws the leaves. Both commands below first install ngspice, make and python3-venv with apt where they are missing
 (`scripts/install_tools.sh`), and `make test` puts the Python packages of requirements.txt into build/venv.
 
 ```
 make hbm        # the HBM bench at tt
-make test       # signoff run on every configuration in signoff/, the ramp200 stand-in, pending list, pytest
+make test       # leaves drawn, our rule script, signoff run on every configuration in signoff/, pending list, pytest
 ```
 
-`make test` fails on SIGNOFF FAIL or a failed test. `make BENCH CORNER=name` runs one bench at one corner
+`make test` fails on SIGNOFF FAIL, a rule violation or a failed test. `make BENCH CORNER=name` draws the leaves and runs one bench at one corner
 (hbm, hbm_levels, hbm_fast, pulse, stability, ramp, ramp200, release, hold, loop, timer, idd, leak), and exits 1 when that bench misses
 a row. `make plots` redraws the figures, `make netlist` regenerates cells/jalon_clamp.sp, and `make cpu` reruns
 every run that the last `make test` left, one at a time, to measure its CPU time. CI (`.ci/run`) runs the same
