@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a
 failing case that they worked through by hand, with its severity, the fix that was taken and the test or
 run that covers it. S1 and S2 come from a second reading of the plan. Where a part is not built yet the
-row says so. Measured figures in the fix column come from the schematic, in the signoff run whose results
-table is in the README.
+row says so. Measured figures in the fix column of the first table come from revision 1's schematic, in the
+signoff run of commit 8c23c9f. The README's results table gives today's figures, from the extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -79,9 +79,9 @@ table is in the README.
      - serious
      - M_FB is driven by its own inverter on RC (INV_FB) with a higher trip than INV1, and a weak
        regulating path holds GATE inside the loop. The rail settles near V_rel (1.71 V on the 20 mA step at
-       tt against a V_rel of 1.64 V, at most 1.96 V at weak_hot). The loop still runs a small limit cycle, which is open.
-     - pulse_peak; project rows stair_peak and stair_level (stability bench, every corner); loop_ripple,
-       still missed and listed in signoff/pending
+       tt against a V_rel of 1.64 V, at most 1.96 V at weak_hot). That loop ran a small limit cycle, and revision 2
+       replaced the weak path with a regulator of its own (D2, D5 to D9).
+     - pulse_peak; project rows stair_peak and stair_level (stability bench, every corner); loop_ripple
    * - S2
      - The GATE net from INV3 to the slices had no resistance in any netlist, so a passing peak could hide
        0.2 to 0.5 V.

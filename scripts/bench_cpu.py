@@ -25,6 +25,7 @@ def cpu_seconds(run_dir, spiceinit):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default="build/signoff/jalon_clamp")
+    parser.add_argument("--only", default="*/*", help="runs to time, as BENCH/RUN globs under spec/")
     args = parser.parse_args()
 
     top = ROOT / args.runs
@@ -36,7 +37,7 @@ def main():
 
     longest = {}
     total = 0.0
-    runs = sorted(spec.glob("*/*/run.sp"))
+    runs = sorted(spec.glob(f"{args.only}/run.sp"))
     for run_sp in runs:
         bench, run = run_sp.parent.parent.name, run_sp.parent.name
         seconds = cpu_seconds(run_sp.parent, spiceinit)

@@ -1,4 +1,4 @@
-"""Main curves of the hbm and stability benches at one corner, from the schematic."""
+"""Main curves of the hbm and stability benches at one corner, on the netlists that signoff sim uses."""
 import argparse
 import pathlib
 import subprocess
@@ -57,7 +57,7 @@ def draw(bench, corner, probes, windows, right_label, title, limit=None):
         right.plot(time_ns[window], current[window], color="tab:red", linewidth=0.8)
         right.set_ylabel(right_label, color="tab:red")
     axes[0].legend(loc="lower right", fontsize=7)
-    figure.suptitle(f"{title}, schematic, corner {corner} (make plots)", fontsize=9)
+    figure.suptitle(f"{title}, extracted leaves, corner {corner} (make plots)", fontsize=9)
     figure.tight_layout()
     return figure
 
@@ -71,7 +71,7 @@ def plot_hbm(corner, out):
 
 def plot_stability(corner, out):
     figure = draw("stability", corner, ["v(vdd)", "v(xdut.gate)", "i(vsense)"],
-                  [(0.0, 2400.0, "staircase, 1 A down to 20 mA"), (2300.0, 2400.0, "last 100 ns, 20 mA step")],
+                  [(0.0, 2400.0, "staircase, 1 A down to 20 mA"), (400.0, 1200.0, "0.5 A and 0.2 A steps")],
                   "clamp current (A)", "falling current staircase")
     figure.savefig(ROOT / out, dpi=90)
 

@@ -41,50 +41,41 @@ gate-drain capacitance carry the rail's movement straight onto GATE, which is th
 ![2 kV HBM at tt](doc/img/hbm_tt.png)
 
 The figure above comes from the extracted leaves (hbm bench at tt, `make plots`, with the cells of the results
-run below). The one below shows the falling current staircase of the stability bench, made the same way.
+run below). The one below shows the falling current staircase of the stability bench, made the same way. Each
+step down pulls the rail to about 1 V until MRN has lowered GATE, and the rail then settles near V_reg.
 
 ![current staircase at tt](doc/img/stability_tt.png)
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the run `signoff run
-signoff/jalon_clamp.toml` that `.ci/run` made on a clean clone of commit 8c23c9f on 2026-12-24 (ramp200 from
-`make ramp200-standin` in the same run). Later commits changed only documents, scripts (the generated
-netlist is unchanged), make targets and the tool install script, and the clean-clone CI run of the last of them
-gave the same figures. Worst is the corner that
-sets the figure. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. This run ends in
-SIGNOFF OPEN, and what is open is listed in signoff/pending.
+Every figure below comes from the extracted leaves (all four drawn leaves extracted, capacitance only, with
+the hand-computed wiring resistance of jalon_clamp.sp), from the run `signoff run signoff/jalon_clamp.toml`
+that `.ci/run` made on a clean clone of commit RUNCOMMIT on 2026-12-25. Worst is the corner (and seed) that sets
+the figure. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. This run ends in SIGNOFF
+OPEN, and what is open is listed in signoff/pending.
 
 | Row | Figure | Limit | Worst corner | Met | Source |
 |---|---|---|---|---|---|
-| function_tt | 2.094 V | at most 3.3 V | tt | yes | schematic |
-| hbm_peak | 2.342 V | at most 3.3 V | weak_hot | yes | schematic (the row asks for extracted; layout pending) |
-| pulse_peak | 2.038 V | at most 3.3 V | weak_hot | yes | schematic (the row asks for extracted; layout pending) |
-| loop_ripple | 0.218 V | at most 0.1 V | weak_cold | no, pending | schematic |
-| ramp_current | 0.121 mA | at most 1 mA | strong_hot, seed 5 | yes | schematic |
-| release_current | 3.2e-7 uA | at most 10 uA | weak_cold, seed 7 | yes | schematic |
-| idd_tt | 1.8e-4 uA | at most 1 uA | tt | yes | schematic |
-| leak_hot | 0.357 uA | at most 20 uA | strong_hot | yes | schematic |
-| model_agreement | not measured | at most 5 % | | no, pending (model not built) | |
-| ramp200_current (stretch) | 1.062 mA | at most 1 mA | strong_hot | no, pending (tool) | schematic, stand-in |
-| hbm_peak_3v0 (stretch) | 2.094 V | at most 3.0 V | tt | yes | schematic |
-| hold_window | 1.430 to 1.840 V | 1.32 to 2.0 V | strong_hot | yes | schematic |
-| hbm_short_rise | 8.64 ns | 2 to 10 ns | tt | yes | schematic |
-| hbm_fast_peak (stretch) | 3.104 V | at most 3.3 V | weak_hot | yes | schematic |
-| stair_peak | 3.024 V | at most 3.3 V | weak_hot | yes | schematic |
-| stair_level | 1.961 V | at most 2.0 V | weak_hot | yes | schematic |
-| gate_route_skew | 17.6 ps | at most 30 ps | strong_hot | yes | schematic |
+RESULTROWS
 
-The planted fault (M_FB at minimum length, `tests/faults/mfb_min_length.patch`) latches the clamp on a 1.2 V
-rail after the idd bench's 20 ns power-up, and idd_tt catches it.
+Each drawn leaf also passes its own configuration (`signoff run signoff/LEAF.toml` in the same CI run):
+zero DRC errors, an LVS match, and its one row.
 
-ramp200_current is a stretch row of the locked limits without a reason for a ramp that ends at 1.32 V at every
-corner, so `signoff run` does not measure it. Until the lock's owner adds one, `make ramp200-standin` runs the
-bench one corner at a time and prints its figures, and a corner without a figure fails `make test`.
+| Leaf | Row | Figure | Limit | Source |
+|---|---|---|---|---|
+LEAFROWS
 
-The turn-on budget of the plan (GATE at 1.2 V within 0.3 ns of the rail passing 1 V at weak_cold) is missed:
-GATE takes 0.357 ns at weak_cold, 0.389 ns at tt and up to 1.39 ns at strong_cold. The array carries 0.2 A
-within 0.31 to 0.38 ns at every corner, and hbm_peak holds with 0.95 V or more to spare.
+The planted faults are caught in the same run: the regulator's gain-stage NMOS at minimum length
+(`tests/faults/ms_min_length.patch`) raises the supply current on a 1.2 V rail above idd_tt's limit, and
+the slice drawn without its tie ring (`tests/faults/slice_tie_ring.patch`) fails the kit's DRC (LU.b).
+
+loop_ripple is missed on the extracted leaves at strong_hot and weak_hot, while it was met at every corner on
+the schematic. The swing is the hand-over from latch to regulator settling inside the row's 200 ns window, not
+a limit cycle (loop_pm is 110 degrees or more), and the design notes give the waveform and the attempts.
+ramp200_current, a stretch row, is missed at strong_cold (1.26 mA) and strong_hot (7.81 mA). The 200 ns ramp to
+1.32 V lifts GATE to 0.55 to 0.59 V at every corner without firing the trigger (the bench's gate_peak_v), and
+the fast array conducts milliamperes at that gate voltage when hot. Revision 1 missed it too (1.062 mA at
+strong_hot). doc/crossings.rst gives the rows at the crossings of the ranges.
 
 ## Layout
 
