@@ -96,11 +96,12 @@ The planted faults are caught in the same run: the regulator's gain-stage NMOS a
 the slice drawn without its tie ring (`tests/faults/slice_tie_ring.patch`) fails the kit's DRC (LU.b).
 
 loop_ripple is missed on the extracted leaves at strong_hot and weak_hot, while it was met at every corner on
-the schematic. The swing is the hand-over from latch to regulator settling inside the row's 200 ns window, not
-a limit cycle (loop_pm is 110 degrees or more), and the design notes give the waveform and the attempts.
+the schematic. It is no limit cycle (loop_pm is 110 degrees at every corner). At strong_hot a waveform shows
+the hand-over from latch to regulator settling inside the row's 200 ns window, and the design notes give it
+with the attempts.
 ramp200_current, a stretch row, is missed at strong_cold (1.26 mA) and strong_hot (7.81 mA). The 200 ns ramp to
 1.32 V lifts GATE to 0.55 to 0.59 V at every corner without firing the trigger (the bench's gate_peak_v), and
-the fast array conducts milliamperes at that gate voltage when hot. Revision 1 missed it too (1.062 mA at
+the fast array conducts 1.3 to 7.8 mA at that gate voltage. Revision 1 missed it too (1.062 mA at
 strong_hot). doc/crossings.rst gives the rows at the crossings of the ranges.
 
 ## Layout
