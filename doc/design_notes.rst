@@ -3,7 +3,8 @@ Design notes
 
 These notes keep every design failure met while building the clamp, with its cause and the fix taken.
 Figures are from the schematic (junction areas from the kit's MOS wrapper, hand-computed wiring), run with
-``signoff sim signoff/jalon_clamp.toml BENCH --corner CORNER`` unless a note says otherwise.
+``signoff sim signoff/jalon_clamp.toml BENCH --corner CORNER``, unless a note says otherwise. Since the leaves
+were drawn, the same command simulates their extracted netlists, and the notes from the layout on say so.
 
 Trigger
 -------
