@@ -66,7 +66,7 @@ low. The sweep now takes 200 us and is within about 2 mV of a 600 us sweep.
 
 **The hold bench took half of CI's CPU.** With the regulator's up-sweep added, one hold run took 85 to 94 s
 and its 50 runs about 70 CPU-minutes of the 146 in the whole run. The sweep now runs at 15 mV/us (100 us
-down, 70 us up). Against 7.5 mV/us, at tt and strong_hot with two seeds each, v_rel reads 2 to 3 mV lower,
+down, 70 us up). Against 7.5 mV/us, at tt and strong_hot with two seeds each on the extracted leaves, v_rel reads 2 to 3 mV lower,
 v_reg 4 to 7 mV higher and trip_gap_v 0.3 mV lower, all far inside their margins.
 
 Regulating loop
