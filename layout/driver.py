@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Drawing, Mos, ResistorArray, ResistorRows, interleave, mim, output_path  # noqa: E402
+from kit import Drawing, Mos, ResistorArray, ResistorRows, draw_and_report, interleave, mim  # noqa: E402
 
 # device sizes, um (w, l, fingers)
 MP3 = (400.0, 0.45, 20)
@@ -161,17 +161,10 @@ def draw(path):
     drawing.rect("TopVia1", centre[0] - 0.21, centre[1] - 0.21, centre[0] + 0.21, centre[1] + 0.21)
     drawing.rect("TopMetal1", centre[0] - 0.82, centre[1] - 0.63, centre[0] + 0.82, cs2_y + 2.0)
 
-    for net in ("VDD", "VSS", "TRIG", "GATE"):
-        drawing.pin("Metal4", net, *boxes[net])
-    for net in ("DRV", "SENSE", "REGN"):
-        box = boxes[net]
-        drawing.label("Metal4.text", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    drawing.ports(boxes, ("VDD", "VSS", "TRIG", "GATE"), ("DRV", "SENSE", "REGN"))
     drawing.write(path)
     return drawing
 
 
 if __name__ == "__main__":
-    out = output_path("driver")
-    done = draw(out)
-    box = done.bbox()
-    print(f"driver: {out}, {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2")
+    draw_and_report("driver", draw)

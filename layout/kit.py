@@ -208,10 +208,25 @@ class Drawing:
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         self.layout.write(path)
 
+    def ports(self, boxes, pins, labels):
+        """Metal4 pins on the port tracks and text labels on the inner nets that benches probe."""
+        for net in pins:
+            self.pin("Metal4", net, *boxes[net])
+        for net in labels:
+            box = boxes[net]
+            self.label("Metal4.text", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
 
 def output_path(cell):
     """GDS path from the command line, or build/gds/CELL.gds."""
     return sys.argv[1] if len(sys.argv) > 1 else os.path.join("build/gds", f"{cell}.gds")
+
+
+def draw_and_report(cell, draw):
+    """Draws a leaf to its GDS path and prints its size."""
+    out = output_path(cell)
+    box = draw(out).bbox()
+    print(f"{cell}: {out}, {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2")
 
 
 def interleave(counts):

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Drawing, Mos, ResistorArray, output_path, unit_counts  # noqa: E402
+from kit import Drawing, Mos, ResistorArray, draw_and_report, unit_counts  # noqa: E402
 
 # device sizes, um (w, l, fingers)
 MP1 = (48.0, 0.45, 8)
@@ -74,17 +74,10 @@ def draw(path):
     ]
     boxes = drawing.route(tracks, risers)
 
-    for net in ("VDD", "VSS", "RC", "TRIG"):
-        drawing.pin("Metal4", net, *boxes[net])
-    for net in ("HOLD", "FBG"):
-        box = boxes[net]
-        drawing.label("Metal4.text", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    drawing.ports(boxes, ("VDD", "VSS", "RC", "TRIG"), ("HOLD", "FBG"))
     drawing.write(path)
     return drawing
 
 
 if __name__ == "__main__":
-    out = output_path("trigger_stage")
-    done = draw(out)
-    box = done.bbox()
-    print(f"trigger_stage: {out}, {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2")
+    draw_and_report("trigger_stage", draw)
