@@ -51,7 +51,9 @@ step down pulls the rail to about 1 V until MRN has lowered GATE, and the rail t
 Every figure below comes from the extracted leaves (all four drawn leaves extracted, capacitance only, with
 the hand-computed wiring resistance of jalon_clamp.sp), from the run `signoff run signoff/jalon_clamp.toml`
 that `.ci/run` made on a clean clone of commit 526c7b7 on 2026-12-25. Later commits changed only documents and
-signoff/pending, and the clean-clone CI run of commit 5fc085c (18 min 8 s) gave the same figures. Worst is the corner (and seed) that sets
+signoff/pending, and the clean-clone CI run of commit 5fc085c (18 min 8 s) gave the same figures. After it,
+the driver and trigger_stage scripts took their pins and labels from a shared helper, and their drawings
+compare identical shape for shape with those of that run. Worst is the corner (and seed) that sets
 the figure. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. This run ends in SIGNOFF
 OPEN, and what is open is listed in signoff/pending.
 
