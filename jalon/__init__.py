@@ -1,0 +1,1 @@
+"""Behavioural model of the jalon-clamp ESD clamp, and its TLP extractor."""
