@@ -7,10 +7,10 @@ VENV    := build/venv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LEAVES  := $(basename $(notdir $(filter-out layout/kit.py,$(wildcard layout/*.py))))
 PYTHON  := $(VENV)/bin/python
-BENCHES := hbm hbm_levels hbm_fast pulse stability ramp ramp200 release hold loop timer idd leak
+BENCHES := hbm hbm_levels hbm_fast pulse stability ramp ramp200 release hold loop timer idd leak tlp
 CORNERS := tt weak_cold weak_hot strong_cold strong_hot
 
-.PHONY: tools setup test layout rules pictures benches corners crossings plots netlist cpu $(BENCHES)
+.PHONY: tools setup test layout rules pictures benches corners crossings plots tlp_plot netlist cpu $(BENCHES)
 
 tools:
 	@bash scripts/install_tools.sh
@@ -68,6 +68,14 @@ pictures: layout
 	@for leaf in $(LEAVES); do \
 	  $(KLAYOUT_PYTHON) scripts/plot_leaf.py build/gds/$$leaf.gds doc/img/$$leaf.png || exit 1; \
 	done
+
+# TLP I-V at tt and weak_hot; a missed row still leaves its waveform, which the plot reads
+TLP_CORNERS := tt weak_hot
+tlp_plot: setup layout
+	@for corner in $(TLP_CORNERS); do \
+	  signoff sim $(CONFIG) tlp --corner $$corner --out build/signoff/tlp_$$corner; \
+	done
+	$(PYTHON) scripts/plot_tlp.py $(foreach corner,$(TLP_CORNERS),build/signoff/tlp_$(corner)/spec/tlp/$(corner))
 
 netlist: setup
 	$(PYTHON) scripts/gen_array.py > cells/jalon_clamp.sp
