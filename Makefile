@@ -69,11 +69,14 @@ pictures: layout
 	  $(KLAYOUT_PYTHON) scripts/plot_leaf.py build/gds/$$leaf.gds doc/img/$$leaf.png || exit 1; \
 	done
 
-# TLP I-V at tt and weak_hot; a missed row still leaves its waveform, which the plot reads
+# TLP I-V at tt and weak_hot
+# A missed row makes `signoff sim` exit 1 but still leaves the waveform, so its status is not
+# used. signoff empties each folder first and the deck writes the waveform only for a run that
+# reached its end, so the plot fails on a failed run.
 TLP_CORNERS := tt weak_hot
 tlp_plot: setup layout
 	@for corner in $(TLP_CORNERS); do \
-	  signoff sim $(CONFIG) tlp --corner $$corner --out build/signoff/tlp_$$corner; \
+	  signoff sim $(CONFIG) tlp --corner $$corner --out build/signoff/tlp_$$corner || true; \
 	done
 	$(PYTHON) scripts/plot_tlp.py $(foreach corner,$(TLP_CORNERS),build/signoff/tlp_$(corner)/spec/tlp/$(corner))
 
