@@ -10,7 +10,7 @@ import pytest
 from jalon import tlp
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests/cases"
+CASES = ROOT / "tests/cases/tlp"
 
 # thermal voltage at ngspice's default 27 C
 THERMAL_V = 1.380649e-23 * 300.15 / 1.602176634e-19
@@ -25,7 +25,7 @@ def simulate(deck, tmp_path):
 
 
 def test_resistor_gives_its_own_slope(tmp_path):
-    points = tlp.extract(simulate("tlp_resistor.sp", tmp_path))
+    points = tlp.extract(simulate("resistor.sp", tmp_path))
     assert len(points) == 5
     assert all(point.settled for point in points)
 
@@ -41,13 +41,13 @@ def test_resistor_gives_its_own_slope(tmp_path):
 
 
 def test_pulse_starts_are_the_start_of_each_rising_edge(tmp_path):
-    points = tlp.extract(simulate("tlp_resistor.sp", tmp_path))
+    points = tlp.extract(simulate("resistor.sp", tmp_path))
     starts = sorted(point.start_s for point in points)
     assert starts == pytest.approx([100e-9, 400e-9, 700e-9, 1000e-9, 1300e-9], abs=0.5e-9)
 
 
 def test_resistor_and_diode_line_off_the_origin(tmp_path):
-    points = tlp.extract(simulate("tlp_diode.sp", tmp_path))
+    points = tlp.extract(simulate("diode.sp", tmp_path))
     assert len(points) == 4
 
     # 1 Ohm in series with is = 1e-14 A, n = 1: V = I + Vt ln(1 + I / is), 1.834 V at 1 A
@@ -69,8 +69,8 @@ def test_resistor_and_diode_line_off_the_origin(tmp_path):
 def test_rising_and_falling_order_give_the_same_curve(tmp_path):
     (tmp_path / "rising").mkdir()
     (tmp_path / "falling").mkdir()
-    rising = tlp.extract(simulate("tlp_diode.sp", tmp_path / "rising"))
-    falling = tlp.extract(simulate("tlp_diode_falling.sp", tmp_path / "falling"))
+    rising = tlp.extract(simulate("diode.sp", tmp_path / "rising"))
+    falling = tlp.extract(simulate("diode_falling.sp", tmp_path / "falling"))
 
     assert [point.start_s for point in rising] == sorted(point.start_s for point in rising)
     assert [point.start_s for point in falling] == sorted((point.start_s for point in falling), reverse=True)
@@ -81,7 +81,7 @@ def test_rising_and_falling_order_give_the_same_curve(tmp_path):
 
 
 def test_ringing_point_is_not_settled(tmp_path):
-    points = tlp.extract(simulate("tlp_ripple.sp", tmp_path))
+    points = tlp.extract(simulate("ripple.sp", tmp_path))
     assert [point.settled for point in points] == [True, False, True]
 
     # 0.3 V of ring in series with 2 Ohm, seen across the 50 Ohm source at the rail
@@ -93,7 +93,7 @@ def test_ringing_point_is_not_settled(tmp_path):
         tlp.slope_resistance(points, low=0.9, high=1.5)
 
 
-@pytest.mark.parametrize("name", ["tlp_truncated.txt", "tlp_truncated_start.txt"])
+@pytest.mark.parametrize("name", ["truncated.txt", "truncated_start.txt"])
 def test_truncated_record_fails(name):
     wave = tlp.read_waveform(CASES / name)
     with pytest.raises(tlp.TlpError):
@@ -102,17 +102,17 @@ def test_truncated_record_fails(name):
 
 def test_record_without_a_pulse_fails():
     with pytest.raises(tlp.TlpError):
-        tlp.extract(tlp.read_waveform(CASES / "tlp_no_pulse.txt"))
+        tlp.extract(tlp.read_waveform(CASES / "no_pulse.txt"))
 
 
 def test_pulse_far_from_the_given_width_fails(tmp_path):
-    wave = simulate("tlp_resistor.sp", tmp_path)
+    wave = simulate("resistor.sp", tmp_path)
     with pytest.raises(tlp.TlpError):
         tlp.extract(wave, width=50e-9)
 
 
-@pytest.mark.parametrize("name", ["tlp_text.txt", "tlp_columns.txt", "tlp_time_back.txt",
-                                  "tlp_time_columns.txt", "tlp_empty.txt"])
+@pytest.mark.parametrize("name", ["text.txt", "columns.txt", "time_back.txt",
+                                  "time_columns.txt", "empty.txt"])
 def test_garbled_file_fails(name):
     with pytest.raises(tlp.TlpError):
         tlp.read_waveform(CASES / name)
@@ -137,7 +137,7 @@ def run_command(*args):
 
 
 def test_command_prints_the_figures(tmp_path):
-    simulate("tlp_resistor.sp", tmp_path)
+    simulate("resistor.sp", tmp_path)
     result = run_command(tmp_path / "tlp_wave.txt", "--pulses", 5)
     assert result.returncode == 0, result.stderr
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M))
@@ -148,7 +148,7 @@ def test_command_prints_the_figures(tmp_path):
 
 
 def test_command_fails_on_a_bad_record(tmp_path):
-    simulate("tlp_resistor.sp", tmp_path)
+    simulate("resistor.sp", tmp_path)
     assert run_command(tmp_path / "tlp_wave.txt", "--pulses", 10).returncode != 0
-    assert run_command(CASES / "tlp_truncated.txt").returncode != 0
+    assert run_command(CASES / "truncated.txt").returncode != 0
     assert run_command(tmp_path / "missing.txt").returncode != 0
