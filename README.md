@@ -106,6 +106,36 @@ ramp200_current, a stretch row, is missed at strong_cold (1.26 mA) and strong_ho
 the fast array conducts 1.3 to 7.8 mA at that gate voltage. Revision 1 missed it too (1.062 mA at
 strong_hot). doc/crossings.rst gives the rows at the crossings of the ranges.
 
+### TLP I-V
+
+The tlp bench (benches/tlp.sp) drives ten 100 ns pulses with 10 ns edges from a 50 Ohm source into the
+unpowered rail, 0.1 to 2 A, with 200 ns gaps in which the rail returns to 0 V. Its post step runs our
+extractor (jalon/tlp.py) on the rail and clamp current. The extractor finds each pulse by its current, places
+the top from half an edge after the rising half-level crossing to half an edge before the falling one, and
+averages both signals over 70 to 90 % of that top. A point counts as quasi-static when the rail and the current
+each swing by at most 5 % of their own mean over the window. The slope resistance is the least-squares line
+through the quasi-static points from 0.5 to 1.5 A. Its limit of 1.0 Ohm is taken from the 2 kV HBM row: the
+network peaks at 1.33 A, and from a holding level at the 1.95 V top of v_reg the line may rise 1.35 V there.
+
+| Row | tt | weak_hot | Limit | Met |
+|---|---|---|---|---|
+| tlp_r_on | 0.446 Ohm | 0.708 Ohm | at most 1.0 Ohm | yes |
+| tlp_hbm_v | 1.978 V | 2.299 V | at most 3.3 V | yes |
+| tlp_settled | 4 points | 3 points | at most 0 | no, pending |
+
+![TLP I-V at tt and weak_hot](doc/img/tlp_iv.png)
+
+The figures and the plot come from the extracted leaves, `make tlp_plot` (signoff sim of the tlp bench at tt
+and weak_hot) on commit bc8c57b. No other corner was run, and a tlp run takes about 56 s of CPU.
+
+The points up to 0.6 A at tt (0.4 A at weak_hot) are not quasi-static. At tt and up to 1 A the latch does not
+hold through the pulse, because M_FB cannot hold RC low at that rail, so the timer charges RC and TRIG falls
+25 to 55 ns into the pulse. The regulator then lowers GATE slowly, and the rail climbs by 77 to 149 mV
+through the window. At 1.2 A and above TRIG stays high and the top is flat. We ran the same deck once at tt outside CI with its levels in
+falling order and RC, TRIG and GATE written out. Its waveforms show this drift and no limit cycle, and its
+points agree with the rising order within 3.1 mV (slope 0.445 Ohm), so the gaps are long enough for the clamp
+to reset.
+
 ## Layout
 
 Each leaf is drawn by its own script under layout/ with the kit's SG13_dev PCells, and `make layout` writes
@@ -153,8 +183,8 @@ make test       # leaves drawn, our rule script, signoff run on every configurat
 ```
 
 `make test` fails on SIGNOFF FAIL, a rule violation or a failed test. `make BENCH CORNER=name` draws the leaves and runs one bench at one corner
-(hbm, hbm_levels, hbm_fast, pulse, stability, ramp, ramp200, release, hold, loop, timer, idd, leak), and exits 1 when that bench misses
-a row. `make plots` redraws the figures, `make netlist` regenerates cells/jalon_clamp.sp, and `make cpu` reruns
+(hbm, hbm_levels, hbm_fast, pulse, stability, ramp, ramp200, release, hold, loop, timer, idd, leak, tlp), and exits 1 when that bench misses
+a row. `make plots` redraws the figures, `make tlp_plot` the TLP I-V, `make netlist` regenerates cells/jalon_clamp.sp, and `make cpu` reruns
 every run that the last `make test` left, one at a time, to measure its CPU time. CI (`.ci/run`) runs the same
 install script and then `make test`.
 
