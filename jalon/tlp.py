@@ -166,8 +166,8 @@ def main(argv=None):
     parser.add_argument("--pulses", type=int, help="number of pulses the record must hold")
     parser.add_argument("--low", type=float, default=0.5)
     parser.add_argument("--high", type=float, default=1.5)
-    parser.add_argument("--at", type=float, default=2000 / 1500,
-                        help="current (A) where the fitted line's voltage is printed as v_at_v")
+    parser.add_argument("--hbm-peak", type=float, default=2000 / 1500,
+                        help="HBM peak current (A) where the fitted line's rail is printed as v_hbm_v")
     args = parser.parse_args(argv)
 
     try:
@@ -178,6 +178,7 @@ def main(argv=None):
             print(f"tlp_i_{number} = {point.current_a:.6g}")
             print(f"tlp_v_{number} = {point.voltage_v:.6g}")
             print(f"tlp_ripple_v_{number} = {point.ripple_v:.6g}")
+            print(f"tlp_settled_{number} = {int(point.settled)}")
         print(f"unsettled_points = {sum(not point.settled for point in points)}")
         r_ohm, v0_v = slope_resistance(points, args.low, args.high)
     except TlpError as error:
@@ -185,7 +186,7 @@ def main(argv=None):
         return 1
     print(f"r_on_ohm = {r_ohm:.6g}")
     print(f"v0_v = {v0_v:.6g}")
-    print(f"v_at_v = {v0_v + r_ohm * args.at:.6g}")
+    print(f"v_hbm_v = {v0_v + r_ohm * args.hbm_peak:.6g}")
     return 0
 
 

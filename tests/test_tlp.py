@@ -143,6 +143,8 @@ def test_command_prints_the_figures(tmp_path):
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M))
     assert float(figures["r_on_ohm"]) == pytest.approx(2.0, rel=1e-4)
     assert float(figures["unsettled_points"]) == 0
+    assert float(figures["tlp_settled_3"]) == 1
+    assert float(figures["v_hbm_v"]) == pytest.approx(2.0 * 2000 / 1500, rel=1e-4)
     assert float(figures["tlp_i_1"]) == pytest.approx(1.08 * 15 / 52, rel=1e-3)
     assert float(figures["tlp_v_5"]) == pytest.approx(2 * 1.08 * 75 / 52, rel=1e-3)
 
