@@ -9,7 +9,9 @@ Rhbm n1 n2 1.5k
 Lhbm n2 rail 7.5u
 
 * rail: 20 pF core load, clamp fed through the current sense
-Cload rail 0 20p
+* cload is a parameter so that signoff sim --at can sweep the decoupling
+.param cload = 20p
+Cload rail 0 {cload}
 Vsense rail vdd 0
 Xdut vdd 0 jalon_clamp
 

@@ -2,13 +2,13 @@ Loop gain of the tail regulation, opened at GATE between the trigger core and th
 .include cells/trigger.sp
 .include cells/jalon_clamp.sp
 
-.param itail=20m vac=1 iac=0 istep=0
+.param itail=20m vac=1 iac=0 istep=0 cload=20p
 
 * rail: tail current and core load
 * The step source is used only when the operating point does not hold and a transient stands in.
 Itail 0 vdd dc {itail}
 Istep 0 vdd dc 0 pwl(0 0 2.5u 0 2.52u {istep})
-Cload vdd 0 20p
+Cload vdd 0 {cload}
 
 * trigger core and its feeds, as in jalon_clamp
 Xtrig vddt gate_t vsst trigger
