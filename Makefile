@@ -10,7 +10,7 @@ PYTHON  := $(VENV)/bin/python
 BENCHES := hbm hbm_levels hbm_fast pulse stability ramp ramp200 release hold loop timer idd leak
 CORNERS := tt weak_cold weak_hot strong_cold strong_hot
 
-.PHONY: tools setup test layout rules pictures benches corners crossings plots netlist cpu $(BENCHES)
+.PHONY: tools setup test layout rules pictures benches corners crossings plots netlist cpu datasheet $(BENCHES)
 
 tools:
 	@bash scripts/install_tools.sh
@@ -85,6 +85,16 @@ test: setup layout
 	echo "signoff/pending:"; cat signoff/pending; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	exit $$status
+
+# datasheet include and README tables from the folders of the last `make test`
+# The run is named by hand, because the tree may have moved on since: make datasheet RUN_COMMIT=526c7b7 RUN_DATE=2026-12-25
+RUN_COMMAND ?= bash .ci/run
+LEAF_VALUES := $(foreach leaf,rc_timer trigger_stage driver clamp_slice,--leaf signoff/$(leaf).toml=build/signoff/$(leaf)/spec/values.csv)
+datasheet:
+	@test -n "$(RUN_COMMIT)" -a -n "$(RUN_DATE)" || { echo "usage: make datasheet RUN_COMMIT=HASH RUN_DATE=YYYY-MM-DD"; exit 1; }
+	python3 scripts/datasheet_tables.py build/signoff/jalon_clamp/spec/values.csv $(LEAF_VALUES) \
+	  --command "$(RUN_COMMAND)" --commit $(RUN_COMMIT) --date $(RUN_DATE)
+	python3 scripts/datasheet_tables.py build/signoff/jalon_clamp/spec/values.csv $(LEAF_VALUES) --readme
 
 # CPU of each bench's longest run, from the folders the last `make test` left
 cpu: setup

@@ -124,3 +124,13 @@ def test_missing_file_fails(tmp_path, capsys):
     status, output = readme(tmp_path / "values.csv", capsys)
     assert status == 1
     assert "no values file" in output.err
+
+
+def test_leaf_table(capsys):
+    status = tables.main([str(CASES / "datasheet_known.csv"), "--config", str(CASES / "datasheet.toml"),
+                          "--pending", str(CASES / "datasheet_pending"), "--readme",
+                          "--leaf", f"{CASES / 'datasheet_leaf.toml'}={CASES / 'datasheet_leaf.csv'}"])
+    output = capsys.readouterr()
+    assert status == 0, output.err
+    leaf = output.out.split("\n\n")[1]
+    assert leaf.splitlines()[2] == "| datasheet_leaf | rc_ns | 46.2 ns (40.5 to 46.2) (missed) | at least 35, at most 45 ns | extracted |"

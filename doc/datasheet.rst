@@ -1,0 +1,354 @@
+jalon-clamp datasheet
+=====================
+
+jalon-clamp is a power-rail ESD clamp for the 1.2 V core supply of SG13G2 chips. It is placed between the
+core's VDD and VSS, stays off while the rail is powered, and holds a 2 kV human-body-model discharge into the
+unpowered rail to 3.3 V or less. It needs no bias, enable or trim, and it has two ports.
+
+An RC timer of 40 ns (50 kOhm of rppd and 0.79 pF of cap_cmim) sees the fast edge of a discharge. A first
+inverter turns that edge into the trigger, and a two-stage tapered driver turns on 7200 um of sg13_hv NMOS
+(16 slices of 450 um at L = 0.5 um) between VDD and VSS. The timer alone is far too short to keep the clamp
+on through a discharge, so a long, weak feedback NMOS latches the trigger while the rail stays above its
+release level (the row hold_window). On a rail held at 1.32 V the latch loses against the timer's resistor,
+and the clamp lets go. Between release and the end of the event a regulator in the driver holds the rail at
+its regulating level (v_reg) while the tail current still flows. On a slow power-up the RC node follows the
+rail, so the clamp stays off.
+
+Every MOS is sg13_hv, the passives are the kit's rppd, rhigh and cap_cmim, and every cell is hand-written
+SPICE. The clamp is built as four drawn leaves (clamp_slice, rc_timer, trigger_stage and driver), and the top
+level places 16 slices with the three trigger leaves.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - Port
+     - Type
+     - Connection
+   * - VDD
+     - power
+     - The protected 1.2 V core rail. It carries the array's drains, the trigger's supply and the
+       regulator's divider.
+   * - VSS
+     - ground
+     - The core ground. It carries the array's sources and every substrate tie of the clamp.
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Supply (VDD to VSS)
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+
+There is no trim, so every figure below is untrimmed. The rows are held at five corners, which pair the MOS
+corner against the passives that are worst for this circuit. A weak clamp (ss MOS) is weakest with the
+shortest timer, and a strong clamp (ff MOS) fires most easily on a ramp with the longest timer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and MIM
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typical
+   * - weak_cold
+     - ss
+     - 1.08
+     - -40
+     - bcs
+   * - weak_hot
+     - ss
+     - 1.08
+     - 125
+     - bcs
+   * - strong_cold
+     - ff
+     - 1.32
+     - -40
+     - wcs
+   * - strong_hot
+     - ff
+     - 1.32
+     - 125
+     - wcs
+
+During a discharge the rail is unpowered, so the corner's supply acts only in the benches that hold or ramp
+the rail (ramp, release, idd and leak). Rows with samples add ten mismatch seeds at every corner.
+
+Electrical characteristics
+--------------------------
+
+The benches drive the rail through the HBM network of the specification (100 pF, 1.5 kOhm, 7.5 uH, 2 kV)
+or a current source, with a 20 pF core load on the rail, and they measure the rail at the clamp's pins. The
+top level simulates the extracted netlists of the four drawn leaves (capacitance only) with the hand-computed
+wiring resistance of the array. The table is written by ``scripts/datasheet_tables.py`` from the run's
+``spec/values.csv``.
+
+.. include:: datasheet_rows.rst
+
+HBM waveform
+------------
+
+.. image:: img/hbm_tt.png
+   :alt: rail, GATE and the network's short-circuit current in a 2 kV HBM discharge at tt
+
+The figure shows a 2 kV discharge at tt on the extracted leaves, drawn by ``make plots``
+(``scripts/plot_bench.py hbm``) on commit 943f15f. The left half is the first 5 ns, the right half the whole
+1.5 us run, and the red trace is the same network's current into a short (1.22 A peak, 8.66 ns rise).
+
+At tt the rail passes 1 V 0.51 ns into the event, the array carries 0.2 A 0.33 ns later, and GATE reaches
+1.2 V 0.38 ns after the rail passed 1 V (hbm bench, run below). The peak of the whole event comes within
+these first nanoseconds at every corner, as a race between INV3's PMOS charging the array's gate and the
+rail charging its 20 pF. After it the rail follows the network's current down through the array. The
+latch lets go near 200 ns, and the regulator then holds the rail near 1.7 V to the end of the run.
+
+TLP I-V
+-------
+
+.. image:: img/tlp_iv.png
+   :alt: TLP I-V of the clamp
+
+The TLP bench drives the unpowered rail with stepped 100 ns current pulses with 10 ns edges, and the
+extractor averages each pulse's voltage and current over 70 % to 90 % of its length. Each point of the
+curve is one pulse. The slope of its upper part is the on-resistance that the model takes.
+
+Peak rail against HBM level
+---------------------------
+
+The hbm_levels bench repeats the 2 kV discharge at lower levels with the same network and load, because a
+smaller discharge ends its tail near the release level, where the hand-over from latch to regulator happens
+while current still flows. The table gives the peak rail voltage in volts on the extracted leaves, nominal
+at each corner, from ``signoff sim signoff/jalon_clamp.toml hbm hbm_levels pulse ramp timer idd leak
+--samples 2 -j 2`` on commit 71875b2 (the hbm bench for 2 kV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - HBM level
+     - tt
+     - weak_cold
+     - weak_hot
+     - strong_cold
+     - strong_hot
+   * - 0.1 kV
+     - 1.438
+     - 1.605
+     - 1.523
+     - 1.333
+     - 1.240
+   * - 0.25 kV
+     - 1.856
+     - 2.139
+     - 1.953
+     - 1.767
+     - 1.413
+   * - 0.5 kV
+     - 1.821
+     - 2.110
+     - 1.920
+     - 1.725
+     - 1.574
+   * - 1 kV
+     - 1.911
+     - 2.066
+     - 2.113
+     - 1.735
+     - 1.770
+   * - 2 kV
+     - 2.122
+     - 2.270
+     - 2.376
+     - 1.915
+     - 2.007
+
+At four corners the 0.25 kV discharge peaks higher than the 0.5 kV one. This was not traced by waveform.
+Every level stays at least 0.9 V under the 3.3 V limit.
+
+.. image:: img/model_hbm_levels.png
+   :alt: peak rail voltage against HBM level, from the model
+
+The figure comes from the fitted model, which integrates the HBM network, the rail capacitance and the
+clamp's fitted characteristic from 0.5 to 2 kV.
+
+False triggering on power-up
+----------------------------
+
+A power-up ramp must not fire the clamp. On a ramp the RC node lags the rail by about the timer's time
+constant times the ramp rate, and the trigger fires only when that lag brings RC under INV1's trip. With
+the timer's 40 ns, a ramp to 1.32 V in 1 us lags RC by about 53 mV, and one in 200 ns by about 0.26 V. The
+ramp bench
+(0 to 1.32 V in 1 us through 1 Ohm, every corner and ten seeds) holds the ramp_current row, and the
+200 ns ramp is the stretch row ramp200_current. On the 200 ns ramp the trigger does not fire at any corner,
+but C_F and the array's gate-drain capacitance lift GATE to 0.55 to 0.59 V, and at strong_cold and
+strong_hot the fast array conducts more than 1 mA at that gate voltage.
+
+.. image:: img/model_trigger_map.png
+   :alt: false triggers over ramp rate and temperature, from the model
+
+The map comes from the fitted model. It marks where a ramp to 1.32 V fires the trigger, over ramp rate and
+temperature, from the trigger threshold in dV/dt that the model takes from the block runs at each corner.
+
+Drawn leaves
+------------
+
+Each leaf is drawn by its own script under layout/ with the kit's SG13_dev PCells, is DRC-clean and
+LVS-matched, and holds one row of its own in its own configuration. Sizes are bounding boxes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size (um)
+     - Area (um2)
+     - Contents
+   * - clamp_slice
+     - 22.0 x 29.0
+     - 638 (16 in the array)
+     - 18 fingers of 25 um at L = 0.5 um, with its own tie ring
+   * - rc_timer
+     - 24.2 x 29.0
+     - 703
+     - R_T in four 24 um stripes under C_T
+   * - trigger_stage
+     - 70.8 x 25.3
+     - 1,793
+     - INV1, INV_FB, the HOLD divider and load, M_FB
+   * - driver
+     - 114.5 x 102.7
+     - 11,760
+     - INV2, INV3, the regulator with its divider, C_F
+
+The leaves add up to about 24,500 um2, which is over the 22,000 um2 budget of the whole clamp and is listed
+in signoff/pending. The array's buses are not drawn. Their floor plan (4 columns by 4 rows of slice tiles,
+TopMetal2 fingers of 6 um with 5 um gaps) sets the hand-computed wiring resistance of the top level.
+
+Placing the clamp
+-----------------
+
+Bus resistance
+~~~~~~~~~~~~~~
+
+The benches measure the rail at the clamp's pins, so the resistance of the buses between the pads and the
+clamp adds its own drop to what the core sees. With the worst 2 kV peak of the table (hbm_peak) and the
+network's 1.22 A peak current, the drop may be 3.3 V less that peak. We can write it as a budget on
+R_bus, the VDD and VSS paths from the pads to the clamp added together:
+
+.. math::
+
+   R_{bus} \le \frac{3.3\,V - 2.376\,V}{1.22\,A} = 0.76\,\Omega
+
+The sum is pessimistic, because the peak at the clamp comes in the first nanosecond, while the network's
+current is still a fraction of its peak, and the current peaks later, when the rail sits well below its
+peak. The
+array's own wiring is already inside the measured peak. cells/jalon_clamp.sp computes it by hand from the
+floor plan as 27.7 mOhm on VDD and 33.1 mOhm on VSS at 27 C, from the pins to the farthest slice at equal
+slice currents (82.8 mOhm together at 125 C). The 0.76 Ohm is on top of that. As an example, TopMetal2
+(about 15 mOhm a square at 125 C) allows about 25 squares on each of VDD and VSS, which is a 20 um wide bus of
+about 500 um each way.
+
+Rail capacitance
+~~~~~~~~~~~~~~~~
+
+Until the array takes the current, a discharge charges the rail's own capacitance, so the rail rises at
+dV/dt = I / C_rail. The clamp itself adds about 4 pF of array drain to the rail, and the benches add a 20 pF
+core load. More decoupling slows the rise, so the trigger fires later, but the early peak falls. To see by
+how much, we swept the core load of the hbm bench with
+``signoff sim signoff/jalon_clamp.toml hbm --corner tt,weak_hot --at cload=20p,200p,1n,5n -j 2`` on commit
+6ad70a7 (extracted leaves).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core load
+     - Rail at 1 V (ns)
+     - GATE at 1.2 V after it, tt (ns)
+     - Peak, tt (V)
+     - Peak, weak_hot (V)
+   * - 20 pF
+     - 0.51
+     - 0.38
+     - 2.122
+     - 2.376
+   * - 200 pF
+     - 1.35
+     - 0.61
+     - 1.937
+     - 2.225
+   * - 1 nF
+     - 3.08
+     - 0.99
+     - 1.909
+     - 2.225
+   * - 5 nF
+     - 7.77
+     - 1.79
+     - 1.896
+     - 2.196
+
+The trigger fired in every run. With 1 nF or more (and from 200 pF on at weak_hot) the peak no longer
+comes in the first 5 ns. It is then set by the array at the network's peak current, close to what the 1 A
+pulse gives, and it changes little with more capacitance. Even at 5 nF the rail rises at about 200 V/us
+(I / C_rail) when it passes 1 V, two decades faster than a power-up ramp to 1.32 V in 1 us. Note that a
+2 kV discharge carries 200 nC, so decoupling alone would hold the rail under 3.3 V only from about 60 nF
+on.
+
+On a power-up ramp the decoupling charges from the supply and not through the clamp. Through the benches'
+1 Ohm it adds 1 ns of lag for each nanofarad, so the rail ramps as fast as the supply does and the ramp rows
+hold for any decoupling. A supply with a current limit slows the ramp, which only lowers the clamp's
+current.
+
+More decoupling does lower the phase margin of the loop that regulates the tail. The rail's capacitance
+sets the loop's crossover, and a larger one moves the crossover down towards the regulator's zero, which
+lies highest at weak_cold. We ran the loop bench (loop_pm, the least of 20 mA, 0.5 A and 1 A) with
+``signoff sim signoff/jalon_clamp.toml loop --corner weak_cold,strong_hot,tt --at cload=20p,200p,1n -j 2``
+on commit 6ad70a7 (the 20 pF runs in a call of their own). The least margin was always the one at 20 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core load
+     - tt (deg)
+     - weak_cold (deg)
+     - strong_hot (deg)
+   * - 20 pF
+     - 111.3
+     - 112.6
+     - 110.1
+   * - 200 pF
+     - 110.1
+     - 110.4
+     - 109.6
+   * - 1 nF
+     - 47.3
+     - 31.4
+     - 71.6
+
+With 1 nF on the rail the margin at 20 mA falls under the 45 degrees of loop_pm at weak_cold, where the
+crossover at 20 mA drops from 341 MHz (20 pF) to 44 MHz (200 pF) and 8.4 MHz (1 nF). The clamp is therefore characterized for up to
+200 pF of rail capacitance at the clamp. The falling current staircase (loop_ripple), the smaller HBM
+levels and the weak_hot and strong_cold corners were not run with more than 20 pF.

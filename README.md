@@ -144,18 +144,24 @@ still over the 22,000 um2 budget for the whole clamp.
 ## Set-up and commands
 
 The project needs `signoff`, the sign-off command, installed on the machine, the IHP SG13G2 kit under
-`$PDK_ROOT`, and a Python with KLayout's module (`$PYTHON_EXE`), which draws the leaves. Both commands below first install ngspice, make and python3-venv with apt where they are missing
-(`scripts/install_tools.sh`), and `make test` puts the Python packages of requirements.txt into build/venv.
+`$PDK_ROOT`, and a Python with KLayout's module (`$PYTHON_EXE`), which draws the leaves. Both commands below
+first install ngspice and python3-venv with apt where they are missing (`scripts/install_tools.sh`), and
+`make test` puts the Python packages of requirements.txt into build/venv. On a machine without make, run
+`bash scripts/install_tools.sh` once first, which installs make as well.
 
 ```
 make hbm        # the HBM bench at tt
 make test       # leaves drawn, our rule script, signoff run on every configuration in signoff/, pending list, pytest
 ```
 
-`make test` fails on SIGNOFF FAIL, a rule violation or a failed test. `make BENCH CORNER=name` draws the leaves and runs one bench at one corner
+`make test` fails on SIGNOFF FAIL, a rule violation or a failed test. Only `SIGNOFF PASS` on the last line
+of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending, so `make test` passes on it, but nothing is signed off. `make BENCH CORNER=name` draws the leaves and runs one bench at one corner
 (hbm, hbm_levels, hbm_fast, pulse, stability, ramp, ramp200, release, hold, loop, timer, idd, leak), and exits 1 when that bench misses
 a row. `make plots` redraws the figures, `make netlist` regenerates cells/jalon_clamp.sp, and `make cpu` reruns
-every run that the last `make test` left, one at a time, to measure its CPU time. CI (`.ci/run`) runs the same
+every run that the last `make test` left, one at a time, to measure its CPU time. `make datasheet
+RUN_COMMIT=HASH RUN_DATE=YYYY-MM-DD` writes doc/datasheet_rows.rst from the folders of the last `make test`
+and prints the results tables of this README (`scripts/datasheet_tables.py`). CI (`.ci/run`) runs the same
 install script and then `make test`.
 
 ## CPU time
@@ -188,6 +194,8 @@ runs (about 51 CPU-minutes).
 
 ## Documents
 
+- [doc/datasheet.rst](doc/datasheet.rst): the datasheet, with the ports, the operating range, the electrical
+  characteristics, the waveforms and how to place the clamp.
 - doc/design_notes.rst: the design failures met so far, with their causes and fixes, the tail loop's hand
   calculation, the attempts on loop_ripple, and the layout's.
 - doc/design_review.rst: the review's failing cases and what covers each.
