@@ -97,8 +97,9 @@ shortest timer, and a strong clamp (ff MOS) fires most easily on a ramp with the
      - 125
      - wcs
 
-During a discharge the rail is unpowered, so the corner's supply acts only in the benches that hold or ramp
-the rail (ramp, release, idd and leak). Rows with samples add ten mismatch seeds at every corner.
+During a discharge the rail is unpowered, so the corner's supply acts only in the idd and leak benches. The
+ramp and release benches take the rail to 1.32 V, the top of the range, at every corner. Rows with samples
+add ten mismatch seeds at every corner.
 
 Electrical characteristics
 --------------------------
@@ -121,11 +122,15 @@ The figure shows a 2 kV discharge at tt on the extracted leaves, drawn by ``make
 (``scripts/plot_bench.py hbm``) on commit 943f15f. The left half is the first 5 ns, the right half the whole
 1.5 us run, and the red trace is the same network's current into a short (1.22 A peak, 8.66 ns rise).
 
-At tt the rail passes 1 V 0.51 ns into the event, the array carries 0.2 A 0.33 ns later, and GATE reaches
-1.2 V 0.38 ns after the rail passed 1 V (hbm bench, run below). The peak of the whole event comes within
-these first nanoseconds at every corner, as a race between INV3's PMOS charging the array's gate and the
-rail charging its 20 pF. After it the rail follows the network's current down through the array. The
-latch lets go near 200 ns, and the regulator then holds the rail near 1.7 V to the end of the run.
+The timings below and the table of the next section come from one run on the extracted leaves,
+``signoff sim signoff/jalon_clamp.toml hbm hbm_levels pulse ramp timer idd leak --samples 2 -j 2`` on commit
+71875b2, whose circuits are those of the results run in the README. At tt the rail passes 1 V 0.51 ns into
+the event, the array carries 0.2 A 0.33 ns later, and GATE reaches 1.2 V 0.38 ns after the rail passed 1 V.
+The peak of the whole event comes within the first 5 ns at every corner, as a race between INV3's PMOS
+charging the array's gate and the rail charging its 20 pF. After it the rail follows the network's current
+down through the array at full gate, and so it falls below the release level. A few hundred nanoseconds into
+the event the latch lets go, and the regulator lifts the rail to its regulating level and holds it there to
+the end of the run.
 
 TLP I-V
 -------
@@ -140,11 +145,10 @@ curve is one pulse. The slope of its upper part is the on-resistance that the mo
 Peak rail against HBM level
 ---------------------------
 
-The hbm_levels bench repeats the 2 kV discharge at lower levels with the same network and load, because a
-smaller discharge ends its tail near the release level, where the hand-over from latch to regulator happens
-while current still flows. The table gives the peak rail voltage in volts on the extracted leaves, nominal
-at each corner, from ``signoff sim signoff/jalon_clamp.toml hbm hbm_levels pulse ramp timer idd leak
---samples 2 -j 2`` on commit 71875b2 (the hbm bench for 2 kV).
+The hbm_levels bench repeats the discharge at 0.1, 0.25, 0.5 and 1 kV with the same network and load,
+because a smaller discharge need not peak lower. The tail loop of an earlier revision re-fired at 0.1 to
+0.35 kV to within 30 mV of the limit. The table gives the peak rail voltage in volts, nominal at each corner,
+from the run named under HBM waveform (the hbm bench for 2 kV).
 
 .. list-table::
    :header-rows: 1
@@ -203,9 +207,10 @@ constant times the ramp rate, and the trigger fires only when that lag brings RC
 the timer's 40 ns, a ramp to 1.32 V in 1 us lags RC by about 53 mV, and one in 200 ns by about 0.26 V. The
 ramp bench
 (0 to 1.32 V in 1 us through 1 Ohm, every corner and ten seeds) holds the ramp_current row, and the
-200 ns ramp is the stretch row ramp200_current. On the 200 ns ramp the trigger does not fire at any corner,
-but C_F and the array's gate-drain capacitance lift GATE to 0.55 to 0.59 V, and at strong_cold and
-strong_hot the fast array conducts more than 1 mA at that gate voltage.
+200 ns ramp is the stretch row ramp200_current. In the README's results run (the clean-clone CI run of
+commit 526c7b7) the 200 ns ramp fired the trigger at no corner, but C_F and the array's gate-drain
+capacitance lifted GATE to 0.55 to 0.59 V, and at strong_cold and strong_hot the fast array conducted more
+than 1 mA at that gate voltage.
 
 .. image:: img/model_trigger_map.png
    :alt: false triggers over ramp rate and temperature, from the model
@@ -349,6 +354,7 @@ on commit 6ad70a7 (the 20 pF runs in a call of their own). The least margin was 
      - 71.6
 
 With 1 nF on the rail the margin at 20 mA falls under the 45 degrees of loop_pm at weak_cold, where the
-crossover at 20 mA drops from 341 MHz (20 pF) to 44 MHz (200 pF) and 8.4 MHz (1 nF). The clamp is therefore characterized for up to
-200 pF of rail capacitance at the clamp. The falling current staircase (loop_ripple), the smaller HBM
-levels and the weak_hot and strong_cold corners were not run with more than 20 pF.
+crossover at 20 mA drops from 341 MHz (20 pF) to 44 MHz (200 pF) and 8.4 MHz (1 nF). We therefore rate
+the clamp for up to 200 pF on the rail at the clamp, and a larger decoupling there needs its own run of the
+loop bench. The loop bench was not run at weak_hot and strong_cold with more than 20 pF, and the falling
+current staircase (loop_ripple) and the smaller HBM levels were not run with more than 20 pF at all.
