@@ -32,7 +32,7 @@ def load_toml(path):
 def load_config(path, root=ROOT):
     """Rows, corners and cells of a configuration, with its included files; the included rows first."""
     data = load_toml(path)
-    config = {"name": path.stem, "rows": [], "corners": [], "cells": [], "layouts": set(), "benches": {},
+    config = {"name": data.get("name", path.stem), "rows": [], "corners": [], "cells": [], "layouts": set(),
               "locked": set()}
     included = data.get("include", [])
     for name in [included] if isinstance(included, str) else included:
@@ -42,9 +42,11 @@ def load_config(path, root=ROOT):
         config["locked"] |= {row["name"] for row in part["rows"]}
     config["rows"] += data.get("spec", [])
     config["corners"] += [corner["name"] for corner in data.get("corner", [])]
-    config["cells"] = data.get("library", {}).get("cells", [])
+    library = data.get("library", {})
+    config["cells"] = library.get("cells", [])
     config["layouts"] = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
-    config["benches"] = {bench["name"]: bench for bench in data.get("bench", [])}
+    if library.get("layout"):
+        config["layouts"] |= set(config["cells"])
     for row in config["rows"]:
         if "name" not in row or "figure" not in row or ("min" not in row and "max" not in row):
             raise TableError(f"a row of {path} has no name, figure or limit: {row}")
@@ -52,9 +54,9 @@ def load_config(path, root=ROOT):
 
 
 def read_pending(path):
-    """The keys of signoff/pending; an absent file lists nothing."""
+    """The keys of signoff/pending."""
     if not path.is_file():
-        return []
+        raise TableError(f"no pending list at {path}")
     keys = []
     for line in path.read_text().splitlines():
         if line.strip() and not line.lstrip().startswith("#"):
@@ -136,7 +138,7 @@ def source(config, row, netlists):
 def runs_text(config, row, wheres):
     """How many corners and samples the run covered, against what the row asks for."""
     corners = list(dict.fromkeys(where.split(",")[0].split()[0] for where in wheres))
-    samples = len(wheres) // len(corners) if any("sample" in where for where in wheres) else 0
+    samples = len(wheres) // len(corners) if any(re.search(r"\bsample \d+$", where) for where in wheres) else 0
     text = corners[0] if len(corners) == 1 else f"{len(corners)} corners"
     if samples:
         text += f", {samples} samples" + " each" * (len(corners) > 1)

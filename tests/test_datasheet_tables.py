@@ -134,3 +134,10 @@ def test_leaf_table(capsys):
     assert status == 0, output.err
     leaf = output.out.split("\n\n")[1]
     assert leaf.splitlines()[2] == "| datasheet_leaf | rc_ns | 46.2 ns (40.5 to 46.2) (missed) | at least 35, at most 45 ns | extracted |"
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    status = tables.main([str(CASES / "datasheet_known.csv"), "--config", str(CASES / "datasheet.toml"),
+                          "--pending", str(tmp_path / "pending"), "--readme"])
+    assert status == 1
+    assert "no pending list" in capsys.readouterr().err
