@@ -204,10 +204,9 @@ False triggering on power-up
 
 A power-up ramp must not fire the clamp. On a ramp the RC node lags the rail by about the timer's time
 constant times the ramp rate, and the trigger fires only when that lag brings RC under INV1's trip. With
-the timer's 40 ns, a ramp to 1.32 V in 1 us lags RC by about 53 mV, and one in 200 ns by about 0.26 V. The
-ramp bench
-(0 to 1.32 V in 1 us through 1 Ohm, every corner and ten seeds) holds the ramp_current row, and the
-200 ns ramp is the stretch row ramp200_current. In the README's results run (the clean-clone CI run of
+the timer's 40 ns, a ramp to 1.32 V in 1 us lags RC by about 53 mV, and one in 200 ns by about 0.26 V.
+The ramp bench (0 to 1.32 V in 1 us through 1 Ohm, every corner and ten seeds) holds the ramp_current row,
+and the 200 ns ramp is the stretch row ramp200_current. In the README's results run (the clean-clone CI run of
 commit 526c7b7) the 200 ns ramp fired the trigger at no corner, but C_F and the array's gate-drain
 capacitance lifted GATE to 0.55 to 0.59 V, and at strong_cold and strong_hot the fast array conducted more
 than 1 mA at that gate voltage.
@@ -221,8 +220,9 @@ temperature, from the trigger threshold in dV/dt that the model takes from the b
 Drawn leaves
 ------------
 
-Each leaf is drawn by its own script under layout/ with the kit's SG13_dev PCells, is DRC-clean and
-LVS-matched, and holds one row of its own in its own configuration. Sizes are bounding boxes.
+Each leaf is drawn by its own script under layout/ with the kit's SG13_dev PCells. In the README's results
+run every leaf was DRC-clean and LVS-matched and met the one row of its own configuration
+(``signoff run signoff/LEAF.toml``). Sizes are bounding boxes.
 
 .. list-table::
    :header-rows: 1
@@ -260,8 +260,8 @@ Bus resistance
 
 The benches measure the rail at the clamp's pins, so the resistance of the buses between the pads and the
 clamp adds its own drop to what the core sees. With the worst 2 kV peak of the table (hbm_peak) and the
-network's 1.22 A peak current, the drop may be 3.3 V less that peak. We can write it as a budget on
-R_bus, the VDD and VSS paths from the pads to the clamp added together:
+network's 1.22 A peak current, the drop must fit in the room between that peak and 3.3 V. We can write it
+as a budget on R_bus, the VDD and VSS paths from the pads to the clamp added together:
 
 .. math::
 
@@ -269,12 +269,11 @@ R_bus, the VDD and VSS paths from the pads to the clamp added together:
 
 The sum is pessimistic, because the peak at the clamp comes in the first nanosecond, while the network's
 current is still a fraction of its peak, and the current peaks later, when the rail sits well below its
-peak. The
-array's own wiring is already inside the measured peak. cells/jalon_clamp.sp computes it by hand from the
-floor plan as 27.7 mOhm on VDD and 33.1 mOhm on VSS at 27 C, from the pins to the farthest slice at equal
-slice currents (82.8 mOhm together at 125 C). The 0.76 Ohm is on top of that. As an example, TopMetal2
-(about 15 mOhm a square at 125 C) allows about 25 squares on each of VDD and VSS, which is a 20 um wide bus of
-about 500 um each way.
+peak. The array's own wiring is already inside the measured peak. The top-level netlist
+(cells/jalon_clamp.sp) computes it by hand from the floor plan as 27.7 mOhm on VDD and 33.1 mOhm on VSS at
+27 C, from the pins to the farthest slice at equal slice currents (82.8 mOhm together at 125 C). The
+0.76 Ohm is on top of that. As an example, TopMetal2 (about 15 mOhm a square at 125 C) allows about 25
+squares on each of VDD and VSS, which is a 20 um wide bus of about 500 um each way.
 
 Rail capacitance
 ~~~~~~~~~~~~~~~~
@@ -290,7 +289,7 @@ how much, we swept the core load of the hbm bench with
    :header-rows: 1
 
    * - Core load
-     - Rail at 1 V (ns)
+     - Rail at 1 V, both corners (ns)
      - GATE at 1.2 V after it, tt (ns)
      - Peak, tt (V)
      - Peak, weak_hot (V)
