@@ -190,6 +190,24 @@ above (INV3's NMOS at 1u/2u, at 1u/0.45u, and MRN), and the row stays in signoff
 would have to shorten the hand-over near V_rel, for example with a release that does not slow down as the rail
 nears V_rel, and that is left open.
 
+**TLP points below 1 A are not quasi-static.** The tlp bench (ten 100 ns pulses from 0.1 to 2 A, extracted
+leaves, ``signoff sim signoff/jalon_clamp.toml tlp`` at tt and weak_hot on commit bc8c57b) finds 4 points at tt
+(0.12 to 0.61 A) and 3 at weak_hot (0.12 to 0.41 A) whose rail moves by more than 5 % over the 70 to 90 %
+window, 77 to 149 mV at tt. It is the hand-over of the loop_ripple note in another form. At those currents the
+array at full gate holds the rail close to V_rel, so M_FB cannot hold RC low and TRIG falls 25 to 55 ns into
+the pulse. The regulator then lowers GATE slowly and the rail climbs towards V_reg through the window. A
+waveform at tt shows a drift and no limit cycle, and the same deck with its levels in falling order gave the
+same points within 3.1 mV. From 1.2 A up the top is flat. The row tlp_settled stays in signoff/pending, and
+the fix is the same as for loop_ripple, a hand-over that ends before the window.
+
+**More decoupling on the rail lowers the loop's margin.** With the core load of the loop bench raised from
+20 pF to 1 nF, loop_pm at 20 mA falls from 112.6 to 31.4 degrees at weak_cold (47.3 at tt, 71.6 at
+strong_hot; 110 degrees or more at 200 pF), because the rail's capacitance moves the crossover at 20 mA from
+341 MHz down to 8.4 MHz, towards the regulator's zero (``signoff sim signoff/jalon_clamp.toml loop --corner
+weak_cold,strong_hot,tt --at cload=20p,200p,1n`` on commit 6ad70a7, extracted leaves). The specification's
+load is 20 pF, so no row misses, and the datasheet rates the clamp for up to 200 pF at its pins. A larger
+decoupling needs the regulator's zero moved down first.
+
 Tail loop hand calculation
 --------------------------
 
@@ -285,24 +303,6 @@ to about -113 degrees, so the loop is not conditionally stable. We kept gm_R und
 In the same calculation a gm_R of 20 mS leaves 8 degrees at 20 mA and is unstable below it. With our 0.73 mS
 the margin is above 45 degrees from 20 mA up, but at 5 mA (g_m 5 mS, 1.5 kOhm source) it falls to 33 degrees,
 which the staircase does not reach and the HBM tail passes through.
-
-**TLP points below 1 A are not quasi-static.** The tlp bench (ten 100 ns pulses from 0.1 to 2 A, extracted
-leaves, ``signoff sim signoff/jalon_clamp.toml tlp`` at tt and weak_hot on commit bc8c57b) finds 4 points at tt
-(0.12 to 0.61 A) and 3 at weak_hot (0.12 to 0.41 A) whose rail moves by more than 5 % over the 70 to 90 %
-window, 77 to 149 mV at tt. It is the hand-over of the loop_ripple note in another form. At those currents the
-array at full gate holds the rail close to V_rel, so M_FB cannot hold RC low and TRIG falls 25 to 55 ns into
-the pulse. The regulator then lowers GATE slowly and the rail climbs towards V_reg through the window. A
-waveform at tt shows a drift and no limit cycle, and the same deck with its levels in falling order gave the
-same points within 3.1 mV. From 1.2 A up the top is flat. The row tlp_settled stays in signoff/pending, and
-the fix is the same as for loop_ripple, a hand-over that ends before the window.
-
-**More decoupling on the rail lowers the loop's margin.** With the core load of the loop bench raised from
-20 pF to 1 nF, loop_pm at 20 mA falls from 112.6 to 31.4 degrees at weak_cold (47.3 at tt, 71.6 at
-strong_hot; 110 degrees or more at 200 pF), because the rail's capacitance moves the crossover at 20 mA from
-341 MHz down to 8.4 MHz, towards the regulator's zero (``signoff sim signoff/jalon_clamp.toml loop --corner
-weak_cold,strong_hot,tt --at cload=20p,200p,1n`` on commit 6ad70a7, extracted leaves). The specification's
-load is 20 pF, so no row misses, and the datasheet rates the clamp for up to 200 pF at its pins. A larger
-decoupling needs the regulator's zero moved down first.
 
 Benches
 -------
