@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from jalon import blockruns, fit  # noqa: E402
 from jalon.blockruns import BlockRunError, RAMP_TOP_V  # noqa: E402
-from jalon.clamp import ARM_V, ClampModel, simulate  # noqa: E402
+from jalon.clamp import ClampModel, simulate  # noqa: E402
 from jalon.rail import HbmNetwork  # noqa: E402
 
 RAMP_FIRED_S = 20e-9
@@ -35,7 +35,7 @@ def threshold_search(runner):
     def fires(ramp_s):
         nonlocal count
         count += 1
-        figures = runner.run(f"ramp_{count}", blockruns.ramp_deck(ramp_s, ARM_V),
+        figures = runner.run(f"ramp_{count}", blockruns.ramp_deck(ramp_s),
                              ["hold_margin_v", "iclamp_peak_ma"])
         return figures["hold_margin_v"] > 0
 
@@ -133,8 +133,8 @@ def main():
 
     parameters = model.parameters()
     parameters["c_rail_pf"] = model.c_rail_f * 1e12
-    parameters["trigger_fraction"] = model.fraction
-    for name in ["threshold_v_per_us", "timer_ns", "trigger_fraction", "delay_ps", "drive_ps",
+    parameters["fire_lag_v"] = model.fire_lag_v
+    for name in ["threshold_v_per_us", "timer_ns", "fire_lag_v", "delay_ps", "drive_ps",
                  "gate_coupling", "c_clamp_pf", "c_rail_pf", "v_rel_v", "gate_fall_v_per_us", "v_reg_v",
                  "reg_slope_mv", "leak_ua"]:
         print(f"{name} = {parameters[name]:.6g}")

@@ -7,7 +7,11 @@ import subprocess
 import numpy as np
 
 RAMP_TOP_V = 1.32
-TLP_CURRENTS_A = [2.0, 0.25, 0.5, 1.0, 1.5]
+
+# A ramp fired the trigger when HOLD passed half the rail, counted once the rail is past 0.6 V,
+# where the latch's inverters switch.
+ARM_V = 0.6
+TLP_CURRENTS_A = [2.0, 0.25, 0.5, 0.75, 1.0, 1.2, 1.4]
 TLP_START_S = 50e-9
 TLP_PERIOD_S = 250e-9
 TLP_EDGE_S = 10e-9
@@ -176,7 +180,7 @@ echo "surface_points = $&surface_points"
 """
 
 
-def ramp_deck(ramp_s, arm_v):
+def ramp_deck(ramp_s, arm_v=ARM_V):
     stop = ramp_s + max(50e-9, 0.1 * ramp_s)
     step = min(max(ramp_s / 500, 0.2e-9), 20e-9)
     return f"""

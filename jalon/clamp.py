@@ -3,7 +3,7 @@
 The rail node carries the core load and the clamp's own capacitance. The array conducts by its
 gate voltage, which the rail couples up through C_F and C_GD and the driver pulls to the rail once
 the trigger has fired. The timer's RC node lags the rail, and the trigger fires when that node
-falls below a fixed fraction of the rail. While latched, M_FB holds the RC node low as long as the
+lags the rail by as much as at the end of a ramp to 1.32 V at the threshold rate. While latched, M_FB holds the RC node low as long as the
 rail stays above V_rel. After release the gate decays and the regulator holds the rail at V_reg.
 """
 from dataclasses import dataclass, asdict
@@ -18,9 +18,6 @@ CORE_LOAD_F = 20e-12
 # latch hold-down of the RC node, and the width of the V_rel edge
 HOLD_DOWN_S = 0.5e-9
 RELEASE_EDGE_V = 5e-3
-
-# The trigger acts once the rail passes this level, as the ramp decks' 'fired' does.
-ARM_V = 0.6
 
 
 class ArraySurface:
@@ -66,14 +63,14 @@ class ArraySurface:
         return scale * max(root, 0.0) ** 2
 
 
-def trigger_fraction(threshold_v_per_s, timer_s, top_v=RAMP_TOP_V):
-    """RC node over the rail at the end of a ramp to top_v at the threshold rate.
+def trigger_lag_v(threshold_v_per_s, timer_s, top_v=RAMP_TOP_V):
+    """Rail minus RC node at the end of a ramp to top_v at the threshold rate.
 
     A first-order timer on a ramp of rate S lags by S*tau*(1 - exp(-T/tau)) at the ramp's end
-    T = top/S, so a trigger that fires below this fraction fires on every faster ramp.
+    T = top/S, which rises with S, so a trigger that fires at this lag fires on every faster ramp.
     """
-    lag = threshold_v_per_s * timer_s / top_v
-    return 1.0 - lag * (1.0 - math.exp(-1.0 / lag))
+    product = threshold_v_per_s * timer_s
+    return -product * math.expm1(-top_v / product)
 
 
 @dataclass
@@ -91,7 +88,6 @@ class ClampModel:
     leak_ua: float
     vdd_v: float
     surface: ArraySurface = None
-    arm_v: float = ARM_V
     core_load_pf: float = CORE_LOAD_F * 1e12
 
     def parameters(self):
@@ -104,8 +100,8 @@ class ClampModel:
         return (self.core_load_pf + self.c_clamp_pf) * 1e-12
 
     @property
-    def fraction(self):
-        return trigger_fraction(self.threshold_v_per_us * 1e6, self.timer_ns * 1e-9)
+    def fire_lag_v(self):
+        return trigger_lag_v(self.threshold_v_per_us * 1e6, self.timer_ns * 1e-9)
 
     def clamp_a(self, rail_v, gate_v):
         channel = self.surface(min(gate_v, rail_v), rail_v)
@@ -133,7 +129,7 @@ def simulate(model, source, stop_s, max_step_s=np.inf, fine_until_s=0.0):
     the regulator moves the gate at up to its slew, by the sign of the rail's error from V_reg.
     """
     c_rail = model.c_rail_f
-    fraction = model.fraction
+    fire_lag = model.fire_lag_v
     timer = model.timer_ns * 1e-9
     delay = model.delay_ps * 1e-12
     drive = model.drive_ps * 1e-12
@@ -163,12 +159,12 @@ def simulate(model, source, stop_s, max_step_s=np.inf, fine_until_s=0.0):
         return [d_rail, d_gate, d_rc, *d_source]
 
     def fire(time, y, latched, driven):
-        return min(fraction * y[0] - y[2], y[0] - model.arm_v)
+        return y[0] - y[2] - fire_lag
     fire.terminal = True
     fire.direction = 1
 
     def let_go(time, y, latched, driven):
-        return y[2] - fraction * y[0]
+        return fire_lag - (y[0] - y[2])
     let_go.terminal = True
     let_go.direction = 1
 

@@ -1,5 +1,6 @@
 """Sources that drive the clamp's rail: the HBM network, TLP pulses and supply ramps."""
 import numpy as np
+from scipy.integrate import solve_ivp
 
 # HBM network of the benches
 HBM_C_F = 100e-12
@@ -66,3 +67,24 @@ def tlp_pulse(level_v, start_s, edge_s=10e-9, top_s=100e-9, r_ohm=50.0):
 def supply_ramp(top_v, ramp_s, r_ohm=1.0):
     """Supply ramped from 0 to top_v in ramp_s through r_ohm, then held."""
     return PwlSource([0.0, ramp_s, ramp_s * 1e3], [0.0, top_v, top_v], r_ohm)
+
+
+def into_short(network, stop_s, step_s=10e-12):
+    """The network's current into a 0 Ohm rail, on a fixed time grid."""
+    def derivative(time, states):
+        return network.derivative(time, states, 0.0)[0]
+
+    times = np.arange(0.0, stop_s, step_s)
+    result = solve_ivp(derivative, (0.0, stop_s), network.initial(), t_eval=times, rtol=1e-9,
+                       atol=[1e-9, 1e-12], max_step=step_s * 10)
+    if not result.success:
+        raise RuntimeError(f"network integration failed: {result.message}")
+    return result.t, result.y[1]
+
+
+def rise_s(times, values, low=0.1, high=0.9):
+    """10 to 90 % rise of a pulse, each level of its own peak, on the rising side."""
+    peak = int(np.argmax(values))
+    rising_t, rising_v = times[:peak + 1], values[:peak + 1]
+    top = values[peak]
+    return float(np.interp(high * top, rising_v, rising_t) - np.interp(low * top, rising_v, rising_t))
