@@ -10,7 +10,7 @@ PYTHON  := $(VENV)/bin/python
 BENCHES := hbm hbm_levels hbm_fast pulse stability ramp ramp200 release hold loop timer idd leak tlp
 CORNERS := tt weak_cold weak_hot strong_cold strong_hot
 
-.PHONY: tools setup test layout rules pictures benches corners crossings plots tlp_plot netlist cpu $(BENCHES)
+.PHONY: tools setup test layout rules pictures benches corners crossings plots tlp_plot model_temps model_levels model_seeds model_sweeps netlist cpu $(BENCHES)
 
 tools:
 	@bash scripts/install_tools.sh
@@ -79,6 +79,25 @@ tlp_plot: setup layout
 	  signoff sim $(CONFIG) tlp --corner $$corner --out build/signoff/tlp_$$corner || true; \
 	done
 	$(PYTHON) scripts/plot_tlp.py $(foreach corner,$(TLP_CORNERS),build/signoff/tlp_$(corner)/spec/tlp/$(corner))
+
+# model sweeps outside CI, recorded in doc/model_sweeps.rst with the plots in doc/img
+# A missed row makes `signoff sim` exit 1 but still leaves its figures, so its status is not
+# used; the script fails on any figure that a run did not leave.
+MODEL_TEMPS := -40,0,27,85,125
+SWEEPS := build/sweeps
+model_temps: setup layout
+	signoff sim $(CONFIG) model --corner tt --at temp=$(MODEL_TEMPS) --samples 0 -j 2 --out $(SWEEPS)/model_temps || true
+
+model_levels: setup layout
+	signoff sim $(CONFIG) hbm_levels --corner tt --samples 0 --out $(SWEEPS)/hbm_levels || true
+	signoff sim $(CONFIG) hbm --corner tt --samples 0 --out $(SWEEPS)/hbm || true
+
+model_seeds: setup layout
+	signoff sim $(CONFIG) model --corner tt --samples 4 -j 2 --out $(SWEEPS)/model_seeds || true
+
+model_sweeps: model_temps model_levels model_seeds
+	$(PYTHON) scripts/model_sweeps.py $(SWEEPS) > build/model_sweeps.rst
+	mv build/model_sweeps.rst doc/model_sweeps.rst
 
 netlist: setup
 	$(PYTHON) scripts/gen_array.py > cells/jalon_clamp.sp
