@@ -27,7 +27,8 @@ The RC node follows the rail through the timer's tau. The trigger fires when the
 node by the lag that a ramp to 1.32 V at the threshold rate leaves at its end,
 S tau (1 - exp(-1.32 V / (S tau))). Since that lag rises with S, every faster ramp fires and every slower
 one does not. While the rail is above V_rel, M_FB holds the RC node at ground. Below V_rel the node charges
-again, and the latch lets go when the lag has fallen back under the fire level.
+again, and the latch lets go when the node is back above INV1's trip. We take that trip as a fixed share
+of the rail, the share at which a ramp at the threshold rate fires at 1.32 V.
 
 The HBM network is driven as the benches drive it: a step to the level with a 100 ps edge behind 100 pF,
 then 1.5 kOhm and 7.5 uH. The equations are integrated with scipy's LSODA, in pieces between fire and

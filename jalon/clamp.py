@@ -1,10 +1,9 @@
-"""Behavioural clamp on its rail: array channel, gate, RC timer and latch, integrated with scipy.
+"""Behavioural clamp on its rail, fitted from block runs and integrated with scipy.
 
-The rail node carries the core load and the clamp's own capacitance. The array conducts by its
-gate voltage, which the rail couples up through C_F and C_GD and the driver pulls to the rail once
-the trigger has fired. The timer's RC node lags the rail, and the trigger fires when that node
-lags the rail by as much as at the end of a ramp to 1.32 V at the threshold rate. While latched, M_FB holds the RC node low as long as the
-rail stays above V_rel. After release the gate decays and the regulator holds the rail at V_reg.
+The array conducts by its gate, which the rail couples up through C_F and which the driver pulls to the
+rail once the trigger has fired. The trigger fires when the RC node lags the rail as far as a ramp to
+1.32 V at the threshold rate leaves it, and M_FB holds the node down while the rail is above V_rel.
+Otherwise the regulator moves the gate to hold the rail at V_reg.
 """
 from dataclasses import dataclass, asdict
 import math
@@ -130,6 +129,7 @@ def simulate(model, source, stop_s, max_step_s=np.inf, fine_until_s=0.0):
     """
     c_rail = model.c_rail_f
     fire_lag = model.fire_lag_v
+    trip = 1.0 - fire_lag / RAMP_TOP_V
     timer = model.timer_ns * 1e-9
     delay = model.delay_ps * 1e-12
     drive = model.drive_ps * 1e-12
@@ -164,7 +164,7 @@ def simulate(model, source, stop_s, max_step_s=np.inf, fine_until_s=0.0):
     fire.direction = 1
 
     def let_go(time, y, latched, driven):
-        return fire_lag - (y[0] - y[2])
+        return y[2] - trip * y[0]
     let_go.terminal = True
     let_go.direction = 1
 
