@@ -7,7 +7,7 @@ VENV    := build/venv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LEAVES  := $(basename $(notdir $(filter-out layout/kit.py,$(wildcard layout/*.py))))
 PYTHON  := $(VENV)/bin/python
-BENCHES := hbm hbm_levels hbm_fast pulse stability ramp ramp200 release hold loop timer idd leak tlp
+BENCHES := hbm hbm_levels hbm_fast pulse stability ramp ramp200 release hold loop timer idd leak tlp model
 CORNERS := tt weak_cold weak_hot strong_cold strong_hot
 
 .PHONY: tools setup test layout rules pictures benches corners crossings plots tlp_plot model_temps model_levels model_seeds model_sweeps netlist cpu $(BENCHES)

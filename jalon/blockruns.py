@@ -75,10 +75,9 @@ def grid(start, stop, step):
 class Runner:
     """Writes decks into the run folder and runs them one at a time."""
 
-    def __init__(self, folder, includes, timeout_s=1800):
+    def __init__(self, folder, includes):
         self.folder = pathlib.Path(folder)
         self.includes = [pathlib.Path(path).resolve() for path in includes]
-        self.timeout_s = timeout_s
         for path in self.includes:
             if not path.is_file():
                 raise BlockRunError(f"{path}: no such file")
@@ -91,11 +90,7 @@ class Runner:
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(self.header(f"model block run: {name}") + body)
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
-                                    text=True, timeout=self.timeout_s)
-        except subprocess.TimeoutExpired:
-            raise BlockRunError(f"{name}: ngspice ran past {self.timeout_s} s") from None
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log.write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BlockRunError(f"{name}: ngspice exited with {result.returncode}, see {log.name}")
