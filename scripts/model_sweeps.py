@@ -58,7 +58,7 @@ def model_fires(model, ramp_s):
 def trigger_map(sweeps):
     """Model map and transistor spot checks at each temperature of the tt runs."""
     rows = []
-    spice = sweeps / "model_temps/spice"
+    spice = (sweeps / "model_temps/spice").resolve()
     os.environ["SPICE_USERINIT_DIR"] = str(spice)
     for temp in TEMPS:
         folder = sweeps / f"model_temps/spec/model/tt_temp_{temp:.1f}"

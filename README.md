@@ -97,6 +97,14 @@ The planted faults are caught in the same run: the regulator's gain-stage NMOS a
 (`tests/faults/ms_min_length.patch`) raises the supply current on a 1.2 V rail above idd_tt's limit, and
 the slice drawn without its tie ring (`tests/faults/slice_tie_ring.patch`) fails the kit's DRC (LU.b).
 
+The model bench and its rows came after that run and have not been through a whole signoff run yet.
+Run alone at tt (`signoff sim signoff/jalon_clamp.toml model --corner tt --at temp=27`, part of
+`make model_sweeps`), the model puts the 2 kV peak at 2.098 V against the extracted transistors' 2.121 V,
+so model_agreement reads 1.10 % against its 5 %. The fitted trigger threshold is 37.8 V/us against the
+trigger_threshold row's 11 to 500 V/us. The third planted fault, R_T drawn from rhigh
+(`tests/faults/rt_rhigh.patch`), was applied to a copy, drawn with `make layout` and run with the same
+command: the threshold fell to 7.6 V/us and trigger_threshold failed. doc/model.rst describes the model.
+
 loop_ripple is missed on the extracted leaves at strong_hot and weak_hot, while it was met at every corner on
 the schematic. It is no limit cycle (loop_pm is 110 degrees at every corner). At strong_hot a waveform shows
 the hand-over from latch to regulator settling inside the row's 200 ns window, and the design notes give it
@@ -153,8 +161,9 @@ make test       # leaves drawn, our rule script, signoff run on every configurat
 ```
 
 `make test` fails on SIGNOFF FAIL, a rule violation or a failed test. `make BENCH CORNER=name` draws the leaves and runs one bench at one corner
-(hbm, hbm_levels, hbm_fast, pulse, stability, ramp, ramp200, release, hold, loop, timer, idd, leak), and exits 1 when that bench misses
-a row. `make plots` redraws the figures, `make netlist` regenerates cells/jalon_clamp.sp, and `make cpu` reruns
+(hbm, hbm_levels, hbm_fast, pulse, stability, ramp, ramp200, release, hold, loop, timer, idd, leak, tlp, model), and exits 1 when that bench misses
+a row. `make model_sweeps` runs the model bench over temperature and seeds beside the HBM benches and
+writes doc/model_sweeps.rst. `make plots` redraws the figures, `make netlist` regenerates cells/jalon_clamp.sp, and `make cpu` reruns
 every run that the last `make test` left, one at a time, to measure its CPU time. CI (`.ci/run`) runs the same
 install script and then `make test`.
 
@@ -194,4 +203,7 @@ runs (about 51 CPU-minutes).
 - doc/crossings.rst: every row at the crossings of the ranges, written by `make crossings`
   (scripts/crossings_table.py), run on commit 6d77fc5, whose circuits, benches and drawings are those of the
   results run.
+- doc/model.rst: the clamp model's equations, the block runs that fit it, and its rows.
+- doc/model_sweeps.rst: false triggers over ramp rate and temperature, peak rail voltage over HBM levels,
+  and the model's spread over the seeds, written by `make model_sweeps` (scripts/model_sweeps.py).
 - signoff/pending: everything that is not built or not met yet.
