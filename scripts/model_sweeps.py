@@ -27,7 +27,8 @@ BENCH_LEVELS = {100.0: "peak_100v", 250.0: "peak_250v", 500.0: "peak_500v", 1000
 SPOT_FACTORS = [0.8, 1.25]
 SEED_FIGURES = ["threshold_v_per_us", "timer_ns", "v_rel_v", "v_reg_v", "r_on_ohm", "v0_v", "leak_ua",
                 "c_rail_pf", "gate_coupling", "delay_ps", "model_peak_v"]
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# echo lines and meas lines (which add "at= ..." after the value)
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
 def figures_of(log):
@@ -40,7 +41,7 @@ def figures_of(log):
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
-                sys.exit(f"{log}: {line.strip()}")
+                continue
     return values
 
 
