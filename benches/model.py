@@ -35,9 +35,8 @@ def threshold_search(runner):
     def fires(ramp_s):
         nonlocal count
         count += 1
-        figures = runner.run(f"ramp_{count}", blockruns.ramp_deck(ramp_s),
-                             ["hold_margin_v", "iclamp_peak_ma"])
-        return figures["hold_margin_v"] > 0
+        figures = runner.run(f"ramp_{count}", blockruns.ramp_deck(ramp_s), ["iclamp_peak_ma", "gate_peak_v"])
+        return figures["iclamp_peak_ma"] > blockruns.FIRED_MA
 
     fired_s, held_s = RAMP_FIRED_S, RAMP_HELD_S
     fired_seen = held_seen = False

@@ -8,9 +8,10 @@ import numpy as np
 
 RAMP_TOP_V = 1.32
 
-# A ramp fired the trigger when HOLD passed half the rail, counted once the rail is past 0.6 V,
-# where the latch's inverters switch.
-ARM_V = 0.6
+# A ramp fired the trigger when the clamp's current passed 50 mA. A ramp that does not fire couples a
+# few mA through C_F (17 mA at most at strong_hot), and a fired clamp draws about 0.2 A through the
+# 1 Ohm source. HOLD alone is no sure sign: hot, the clamp can fire with HOLD just under half the rail.
+FIRED_MA = 50.0
 TLP_CURRENTS_A = [2.0, 0.25, 0.5, 0.75, 1.0, 1.2, 1.4]
 TLP_START_S = 50e-9
 TLP_PERIOD_S = 250e-9
@@ -175,7 +176,7 @@ echo "surface_points = $&surface_points"
 """
 
 
-def ramp_deck(ramp_s, arm_v=ARM_V):
+def ramp_deck(ramp_s):
     stop = ramp_s + max(50e-9, 0.1 * ramp_s)
     step = min(max(ramp_s / 500, 0.2e-9), 20e-9)
     return f"""
@@ -186,20 +187,17 @@ Rsup sup rail 1
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) i(vsense) v(xdut.gate) v(xdut.xtrig.xstage.hold)
+save v(vdd) i(vsense) v(xdut.gate)
 tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}
 {END_CHECK.format(stop=f"{stop:.6g}")}
-* fired: the latch's HOLD above half the rail while the rail is above {arm_v:g} V
-let armed = v(vdd) gt {arm_v:g}
-let margin = armed*(v(xdut.xtrig.xstage.hold) - 0.5*v(vdd)) - (1 - armed)
-meas tran hold_margin max margin
 meas tran ipeak max i(vsense)
-if reached_end and length(hold_margin) = 1 and length(ipeak) = 1
-  echo "hold_margin_v = $&hold_margin"
+meas tran gate_peak max v(xdut.gate)
+if reached_end and length(ipeak) = 1 and length(gate_peak) = 1
   let iclamp_peak_ma = ipeak*1e3
   echo "iclamp_peak_ma = $&iclamp_peak_ma"
+  echo "gate_peak_v = $&gate_peak"
 else
-  echo "hold_margin_v = failed"
+  echo "iclamp_peak_ma = failed"
 end
 .endc
 .end

@@ -76,8 +76,9 @@ def trigger_map(sweeps):
         spots = []
         for name, ramp_s in [("ramp_1us", 1e-6)] + [(f"ramp_{factor:g}", RAMP_TOP_V / (factor * threshold * 1e6))
                                                     for factor in SPOT_FACTORS]:
-            result = runner.run(name, blockruns.ramp_deck(ramp_s), ["hold_margin_v", "iclamp_peak_ma"])
-            spots.append((ramp_s, result["hold_margin_v"] > 0, model_fires(model, ramp_s), result["iclamp_peak_ma"]))
+            result = runner.run(name, blockruns.ramp_deck(ramp_s), ["iclamp_peak_ma", "gate_peak_v"])
+            fired = result["iclamp_peak_ma"] > blockruns.FIRED_MA
+            spots.append((ramp_s, fired, model_fires(model, ramp_s), result["iclamp_peak_ma"]))
         rows.append((temp, threshold, values, fired, spots))
     return rows
 
@@ -175,7 +176,7 @@ def main():
     say("--at temp=-40,0,27,85,125``), and it is then ramped to 1.32 V through 1 Ohm in 28 steps from 20 ns to")
     say("10 us. Beside it, the transistors are ramped at three rates a temperature with that run's own")
     say("header and netlist: the ramp row's 1 us ramp, and 0.8 and 1.25 times the fitted threshold. A ramp")
-    say("fired the trigger when the latch's HOLD passed half the rail with the rail above 0.6 V.")
+    say(f"fired the trigger when the clamp's current passed {blockruns.FIRED_MA:g} mA.")
     say("")
     say(".. image:: img/model_trigger_map.png")
     say("")
