@@ -101,7 +101,7 @@ The model bench and its rows came after that run and have not been through a who
 Run alone at tt (`signoff sim signoff/jalon_clamp.toml model --corner tt --at temp=27`, part of
 `make model_sweeps`), the model puts the 2 kV peak at 2.098 V against the extracted transistors' 2.121 V,
 so model_agreement reads 1.10 % against its 5 %. The fitted trigger threshold is 37.8 V/us against the
-trigger_threshold row's 11 to 500 V/us. The third planted fault, R_T drawn from rhigh
+trigger_threshold row's 16 to 500 V/us. The third planted fault, R_T drawn from rhigh
 (`tests/faults/rt_rhigh.patch`), was applied to a copy, drawn with `make layout` and run with the same
 command: the threshold fell to 7.6 V/us and trigger_threshold failed. doc/model.rst describes the model.
 
