@@ -15,7 +15,7 @@ from jalon.rail import HbmNetwork  # noqa: E402
 
 RAMP_FIRED_S = 20e-9
 RAMP_HELD_S = 10e-6
-BISECTIONS = 7
+BISECTIONS = 9
 HBM_LEVEL_V = 2000.0
 HBM_STOP_S = 1.5e-6
 

@@ -200,7 +200,7 @@ def main():
             f"{ramp_s * 1e9:.4g} ns and {temp:g} C" for temp, ramp_s in misses) + ".")
     else:
         say("The model and the transistors agree at every spot check.")
-    say("The threshold is found on the transistors by bisection (7 runs), so it stands within about 2.5 %")
+    say("The threshold is found on the transistors by bisection (9 runs), so it stands within about 0.6 %")
     say("of the rate where the trigger starts to fire, and the model fires above it by construction. The map")
     say("shows how far every temperature keeps the 1 us ramp of the ramp row below the threshold.")
     say("")
