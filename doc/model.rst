@@ -128,7 +128,7 @@ discharge lifts the unclamped rail to 1.32 V. Note that the search itself only r
 ramp), and a trigger that does not fire there fails the bench.
 
 The planted fault tests/faults/rt_rhigh.patch draws R_T from rhigh. The timer then reads 257 ns and
-the threshold 7.6 V/us at tt, and trigger_threshold fails. The same fault moves V_rel to 1.24 V, below
+the threshold 4.6 V/us at tt, and trigger_threshold fails. The same fault moves V_rel to 1.24 V, below
 the top of the supply range.
 
 Limits of the model

@@ -103,7 +103,7 @@ Run alone at tt (`signoff sim signoff/jalon_clamp.toml model --corner tt --at te
 so model_agreement reads 1.10 % against its 5 %. The fitted trigger threshold is 37.8 V/us against the
 trigger_threshold row's 16 to 500 V/us. The third planted fault, R_T drawn from rhigh
 (`tests/faults/rt_rhigh.patch`), was applied to a copy, drawn with `make layout` and run with the same
-command: the threshold fell to 7.6 V/us and trigger_threshold failed. doc/model.rst describes the model.
+command: the threshold fell to 4.6 V/us and trigger_threshold failed. doc/model.rst describes the model.
 
 loop_ripple is missed on the extracted leaves at strong_hot and weak_hot, while it was met at every corner on
 the schematic. It is no limit cycle (loop_pm is 110 degrees at every corner). At strong_hot a waveform shows
