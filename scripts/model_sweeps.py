@@ -77,8 +77,8 @@ def trigger_map(sweeps):
         for name, ramp_s in [("ramp_1us", 1e-6)] + [(f"ramp_{factor:g}", RAMP_TOP_V / (factor * threshold * 1e6))
                                                     for factor in SPOT_FACTORS]:
             result = runner.run(name, blockruns.ramp_deck(ramp_s), ["iclamp_peak_ma", "gate_peak_v"])
-            fired = result["iclamp_peak_ma"] > blockruns.FIRED_MA
-            spots.append((ramp_s, fired, model_fires(model, ramp_s), result["iclamp_peak_ma"]))
+            transistors_fired = result["iclamp_peak_ma"] > blockruns.FIRED_MA
+            spots.append((ramp_s, transistors_fired, model_fires(model, ramp_s), result["iclamp_peak_ma"]))
         rows.append((temp, threshold, values, fired, spots))
     return rows
 
@@ -201,8 +201,8 @@ def main():
     else:
         say("The model and the transistors agree at every spot check.")
     say("The threshold is found on the transistors by bisection (9 runs), so it stands within about 0.6 %")
-    say("of the rate where the trigger starts to fire, and the model fires above it by construction. The map")
-    say("shows how far every temperature keeps the 1 us ramp of the ramp row below the threshold.")
+    say("of the rate where the trigger starts to fire. The model fires from the first map step above it,")
+    say("by construction. Every temperature keeps the 1 us ramp of the ramp row far below the threshold.")
     say("")
     say("Peak rail voltage over HBM levels")
     say("---------------------------------")
