@@ -86,13 +86,16 @@ tlp_plot: setup layout
 MODEL_TEMPS := -40,0,27,85,125
 SWEEPS := build/sweeps
 model_temps: setup layout
+	@mkdir -p $(SWEEPS); git rev-parse --short HEAD > $(SWEEPS)/model_temps.commit
 	signoff sim $(CONFIG) model --corner tt --at temp=$(MODEL_TEMPS) --samples 0 -j 2 --out $(SWEEPS)/model_temps || true
 
 model_levels: setup layout
+	@mkdir -p $(SWEEPS); git rev-parse --short HEAD > $(SWEEPS)/model_levels.commit
 	signoff sim $(CONFIG) hbm_levels --corner tt --samples 0 --out $(SWEEPS)/hbm_levels || true
 	signoff sim $(CONFIG) hbm --corner tt --samples 0 --out $(SWEEPS)/hbm || true
 
 model_seeds: setup layout
+	@mkdir -p $(SWEEPS); git rev-parse --short HEAD > $(SWEEPS)/model_seeds.commit
 	signoff sim $(CONFIG) model --corner tt --samples 4 -j 2 --out $(SWEEPS)/model_seeds || true
 
 model_sweeps: model_temps model_levels model_seeds

@@ -146,6 +146,12 @@ def main():
                             text=True, check=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True, check=True).stdout.strip()
+    runs = {}
+    for name in ["model_temps", "model_levels", "model_seeds"]:
+        path = args.sweeps / f"{name}.commit"
+        if not path.is_file():
+            sys.exit(f"{path}: no record of the commit that ran {name}")
+        runs[name] = path.read_text().strip()
     try:
         rows = trigger_map(args.sweeps)
         model_peaks, transistors, at_bench = hbm_levels(args.sweeps)
@@ -164,7 +170,9 @@ def main():
     say("")
     say("The clamp model (jalon/clamp.py) is fitted by the model bench from its own block runs of the")
     say("extracted leaves at one corner, and the sweeps below run it where the transistors would take too")
-    say(f"long. Every figure here comes from ``make model_sweeps`` on commit {commit}"
+    made = sorted(set(runs.values()))
+    say(f"long. Every figure here comes from ``make model_sweeps``, whose runs were made on commit "
+        f"{' and '.join(made)}, and the spot checks and this page on commit {commit}"
         + (" with uncommitted changes" if dirty else "") + ".")
     say("A figure marked model comes from the fitted model, and one marked transistors from ngspice on the")
     say("extracted leaves with the hand-computed wiring of jalon_clamp.sp.")
