@@ -63,11 +63,11 @@ values are those of ``signoff sim signoff/jalon_clamp.toml model --corner tt`` o
    * - Threshold S
      - ramps to 1.32 V through 1 Ohm, 9 bisections in log time over 20 ns to 10 us; a ramp fired when the clamp's current passed 50 mA
      - threshold_v_per_us
-     - 37.8 V/us
+     - 33.6 V/us
    * - Delay, tau_drive
      - least-squares fit to the rail over the first 4 ns of the 2 A TLP pulse, which starts on the unpowered rail
      - delay_ps, drive_ps
-     - 441 ps, 131 ps
+     - 453 ps, 131 ps
    * - V_rel, gate slew
      - hold sweep, rail from 2.2 V down at 30 mV/us through 0.1 Ohm; HOLD through half the rail, and the gate's fall over the next 500 ns
      - v_rel_v, gate_fall_v_per_us
@@ -104,16 +104,16 @@ Rows
      - Limit
      - tt
    * - model_agreement
-     - peak rail voltage under 2 kV HBM, model against the transistors (2.098 against 2.121 V)
+     - peak rail voltage under 2 kV HBM, model against the transistors (2.100 against 2.121 V)
      - at most 5 %
-     - 1.10 %
+     - 1.02 %
    * - trigger_threshold
      - fitted threshold
-     - 14.4 to 500 V/us
-     - 37.8 V/us
+     - 13.8 to 500 V/us
+     - 33.6 V/us
    * - trigger_spread
      - fitted threshold at four mismatch seeds
-     - 14.4 to 500 V/us
+     - 13.8 to 500 V/us
      - see doc/model_sweeps.rst
 
 At 2 kV the rail peaks 0.84 ns into the event, before the driver has pulled the gate up. Up to then the
@@ -122,10 +122,12 @@ inductor's current at a gate near 1.07 V. The model's peak therefore rests on k,
 near that gate voltage, and on the delay fitted to the TLP pulse's edge, which has a similar slope.
 
 The trigger_threshold floor keeps the trigger off on the stretch row's 200 ns ramp at every corner. The
-model bench found the lowest threshold at strong_hot (15.8 V/us, strong_cold 25.6 V/us), so tt must stand
-at 6.6 V/us times 34.3 / 15.8, or 14.4 V/us. The ceiling of 500 V/us is the average slope at which a 0.1 kV
+model bench found the lowest threshold at strong_hot (16.0 V/us, strong_cold 25.6 V/us), so tt must stand
+at 6.6 V/us times 33.6 / 16.0, or 13.8 V/us. The ceiling of 500 V/us is the average slope at which a 0.1 kV
 discharge lifts the unclamped rail to 1.32 V. Note that the search itself only reaches 66 V/us (the 20 ns
-ramp), and a trigger that does not fire there fails the bench.
+ramp), and a trigger that does not fire there fails the bench. At the four seeds of trigger_spread every search ends in the
+same step as at tt (fired at 39.0 ns, held at 39.5 ns, 33.4 to 33.9 V/us), so mismatch moves the
+threshold by less than that step.
 
 The planted fault tests/faults/rt_rhigh.patch draws R_T from rhigh. The timer then reads 257 ns and
 the threshold 4.6 V/us at tt, and trigger_threshold fails. The same fault moves V_rel to 1.24 V, below

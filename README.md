@@ -99,9 +99,9 @@ the slice drawn without its tie ring (`tests/faults/slice_tie_ring.patch`) fails
 
 The model bench and its rows came after that run and have not been through a whole signoff run yet.
 Run alone at tt (`signoff sim signoff/jalon_clamp.toml model --corner tt --at temp=27`, part of
-`make model_sweeps`), the model puts the 2 kV peak at 2.098 V against the extracted transistors' 2.121 V,
-so model_agreement reads 1.10 % against its 5 %. The fitted trigger threshold is 37.8 V/us against the
-trigger_threshold row's 16 to 500 V/us. The third planted fault, R_T drawn from rhigh
+`make model_sweeps`), the model puts the 2 kV peak at 2.100 V against the extracted transistors' 2.121 V,
+so model_agreement reads 1.02 % against its 5 %. The fitted trigger threshold is 33.6 V/us against the
+trigger_threshold row's 13.8 to 500 V/us. The third planted fault, R_T drawn from rhigh
 (`tests/faults/rt_rhigh.patch`), was applied to a copy, drawn with `make layout` and run with the same
 command: the threshold fell to 4.6 V/us and trigger_threshold failed. doc/model.rst describes the model.
 
