@@ -85,9 +85,10 @@ tlp_plot: setup layout
 # used; the script fails on any figure that a run did not leave.
 MODEL_TEMPS := -40,0,27,85,125
 SWEEPS := build/sweeps
+SWEEP_JOBS ?= 2
 model_temps: setup layout
 	@mkdir -p $(SWEEPS); git rev-parse --short HEAD > $(SWEEPS)/model_temps.commit
-	signoff sim $(CONFIG) model --corner tt --at temp=$(MODEL_TEMPS) --samples 0 -j 2 --out $(SWEEPS)/model_temps || true
+	signoff sim $(CONFIG) model --corner tt --at temp=$(MODEL_TEMPS) --samples 0 -j $(SWEEP_JOBS) --out $(SWEEPS)/model_temps || true
 
 model_levels: setup layout
 	@mkdir -p $(SWEEPS); git rev-parse --short HEAD > $(SWEEPS)/model_levels.commit
@@ -96,7 +97,7 @@ model_levels: setup layout
 
 model_seeds: setup layout
 	@mkdir -p $(SWEEPS); git rev-parse --short HEAD > $(SWEEPS)/model_seeds.commit
-	signoff sim $(CONFIG) model --corner tt --samples 4 -j 2 --out $(SWEEPS)/model_seeds || true
+	signoff sim $(CONFIG) model --corner tt --samples 4 -j $(SWEEP_JOBS) --out $(SWEEPS)/model_seeds || true
 
 model_sweeps: model_temps model_levels model_seeds
 	$(PYTHON) scripts/model_sweeps.py $(SWEEPS) > build/model_sweeps.rst

@@ -29,13 +29,19 @@ def environment():
 
 
 def threshold_search(runner):
-    """Ramp rate to 1.32 V that fires the trigger, by bisection in log time over 20 ns to 10 us."""
+    """Ramp rate to 1.32 V that fires the trigger, by bisection in log time over 20 ns to 10 us.
+
+    The rate is then interpolated inside the last bracket, in log current against log ramp time at
+    the fired criterion, so that a small shift (a mismatch seed) moves the figure by less than a step.
+    """
     count = 0
+    peaks = {}
 
     def fires(ramp_s):
         nonlocal count
         count += 1
         figures = runner.run(f"ramp_{count}", blockruns.ramp_deck(ramp_s), ["iclamp_peak_ma", "gate_peak_v"])
+        peaks[ramp_s] = figures["iclamp_peak_ma"]
         return figures["iclamp_peak_ma"] > blockruns.FIRED_MA
 
     fired_s, held_s = RAMP_FIRED_S, RAMP_HELD_S
@@ -52,7 +58,13 @@ def threshold_search(runner):
         raise BlockRunError(f"the {fired_s * 1e9:g} ns ramp does not fire the trigger")
     if not held_seen and fires(held_s):
         raise BlockRunError(f"the {held_s * 1e6:g} us ramp fires the trigger")
-    return RAMP_TOP_V / math.sqrt(fired_s * held_s), fired_s, held_s
+
+    # the held ramp can draw no current at all, so its log is floored
+    fired_log = math.log(peaks[fired_s])
+    held_log = math.log(max(peaks[held_s], 1e-6))
+    share = (fired_log - math.log(blockruns.FIRED_MA)) / (fired_log - held_log)
+    ramp_s = math.exp(math.log(fired_s) + share * (math.log(held_s) - math.log(fired_s)))
+    return RAMP_TOP_V / ramp_s, fired_s, held_s
 
 
 def main():

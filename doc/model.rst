@@ -61,7 +61,7 @@ values are those of ``signoff sim signoff/jalon_clamp.toml model --corner tt`` o
      - timer_ns
      - 40.5 ns
    * - Threshold S
-     - ramps to 1.32 V through 1 Ohm, 9 bisections in log time over 20 ns to 10 us; a ramp fired when the clamp's current passed 50 mA
+     - ramps to 1.32 V through 1 Ohm, 9 bisections in log time over 20 ns to 10 us, then interpolated in log current inside the last bracket; a ramp fired when the clamp's current passed 50 mA
      - threshold_v_per_us
      - 33.6 V/us
    * - Delay, tau_drive

@@ -208,9 +208,10 @@ def main():
             f"{ramp_s * 1e9:.4g} ns and {temp:g} C" for temp, ramp_s in misses) + ".")
     else:
         say("The model and the transistors agree at every spot check.")
-    say("The threshold is found on the transistors by bisection (9 runs), so it stands within about 0.6 %")
-    say("of the rate where the trigger starts to fire. The model fires from the first map step above it,")
-    say("by construction. Every temperature keeps the 1 us ramp of the ramp row far below the threshold.")
+    say("The threshold is found on the transistors by bisection (9 runs, a bracket of about 1.2 %) and")
+    say("interpolated inside the last bracket at the fired criterion. The model fires from the first map")
+    say("step above it, by construction. Every temperature keeps the 1 us ramp of the ramp row far below")
+    say("the threshold.")
     say("")
     say("Peak rail voltage over HBM levels")
     say("---------------------------------")
