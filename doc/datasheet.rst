@@ -136,11 +136,20 @@ TLP I-V
 -------
 
 .. image:: img/tlp_iv.png
-   :alt: TLP I-V of the clamp
+   :alt: TLP I-V of the clamp at tt and weak_hot
 
-The TLP bench drives the unpowered rail with stepped 100 ns current pulses with 10 ns edges, and the
-extractor averages each pulse's voltage and current over 70 % to 90 % of its length. Each point of the
-curve is one pulse. The slope of its upper part is the on-resistance that the model takes.
+The TLP bench drives the unpowered rail from a 50 Ohm source with ten stepped 100 ns current pulses with
+10 ns edges, from 0.1 to 2 A, and the extractor (jalon/tlp.py) averages each pulse's voltage and current over
+70 % to 90 % of its flat top. Each point of the curve is one pulse. The figure comes from the extracted
+leaves, ``make tlp_plot`` (the tlp bench at tt and weak_hot) on commit bc8c57b, whose circuits are those of
+the table above. From 0.5 to 1.5 A the slope resistance is 0.446 Ohm at tt and 0.708 Ohm at weak_hot, and
+the fitted line reaches 1.98 V (tt) and 2.30 V (weak_hot) at the 2 kV network's 1.33 A peak. At 2 A the rail
+stands at 2.38 V at tt and 2.83 V at weak_hot.
+
+The open points are not quasi-static. Up to about 0.6 A at tt (0.4 A at weak_hot) the array at full gate
+holds the rail near the release level, so the latch lets go 25 to 55 ns into the pulse and the regulator
+takes over, and the rail still climbs by 77 to 149 mV through the window. These points belong to the
+clamp's tail and are marked as such (the project row tlp_settled, listed as unmet).
 
 Peak rail against HBM level
 ---------------------------
@@ -196,8 +205,11 @@ Every level stays at least 0.9 V under the 3.3 V limit.
 .. image:: img/model_hbm_levels.png
    :alt: peak rail voltage against HBM level, from the model
 
-The figure comes from the fitted model, which integrates the HBM network, the rail capacitance and the
-clamp's fitted characteristic from 0.5 to 2 kV.
+The figure comes from the fitted model (doc/model.rst), fitted at tt by the model bench and discharged from
+0.1 to 2 kV by ``make model_sweeps``, with the transistors' own peaks at tt beside it. At 2 kV the model
+gives 2.100 V against 2.121 V on the extracted leaves, which is the row model_agreement (1.0 %). Below 1 kV
+the peak comes from the regulator's tail, which the model follows only roughly, and the model reads 6 to
+14 % off the transistors there (doc/model_sweeps.rst gives every level).
 
 False triggering on power-up
 ----------------------------
@@ -214,8 +226,13 @@ than 1 mA at that gate voltage.
 .. image:: img/model_trigger_map.png
    :alt: false triggers over ramp rate and temperature, from the model
 
-The map comes from the fitted model. It marks where a ramp to 1.32 V fires the trigger, over ramp rate and
-temperature, from the trigger threshold in dV/dt that the model takes from the block runs at each corner.
+The map comes from the fitted model, fitted at tt at five temperatures from -40 to 125 C by ``make
+model_sweeps``, with transistor spot checks at three ramps a temperature (triangles). It marks where a ramp
+to 1.32 V through 1 Ohm fires the trigger (the clamp's current passes 50 mA). The threshold falls from
+41.4 V/us at -40 C to 24.0 V/us at 125 C (33.7 V/us at 27 C), so a ramp to 1.32 V in 1 us (1.32 V/us)
+stays a factor of 18 or more below it, and one in 200 ns (6.6 V/us) a factor of 3.6. The 200 ns ramp
+still lifts GATE through C_F without firing the trigger, which is what the stretch row ramp200_current
+sees at the strong corners.
 
 Drawn leaves
 ------------
@@ -317,9 +334,10 @@ how much, we swept the core load of the hbm bench with
 The trigger fired in every run. With 1 nF or more (and from 200 pF on at weak_hot) the peak no longer
 comes in the first 5 ns. It is then set by the array at the network's peak current, close to what the 1 A
 pulse gives, and it changes little with more capacitance. Even at 5 nF the rail rises at about 200 V/us
-(I / C_rail) when it passes 1 V, two decades faster than a power-up ramp to 1.32 V in 1 us. Note that a
-2 kV discharge carries 200 nC, so decoupling alone would hold the rail under 3.3 V only from about 60 nF
-on.
+(I / C_rail) when it passes 1 V, two decades faster than a power-up ramp to 1.32 V in 1 us, and about eight
+times the model's trigger threshold at 125 C (24.0 V/us). By the same estimate the discharge would rise more
+slowly than the threshold only with about 50 nF on the rail, which was not run. Note that a 2 kV discharge
+carries 200 nC, so decoupling alone would hold the rail under 3.3 V only from about 60 nF on.
 
 On a power-up ramp the decoupling charges from the supply and not through the clamp. Through the benches'
 1 Ohm it adds 1 ns of lag for each nanofarad, so the rail ramps as fast as the supply does and the ramp rows
