@@ -48,14 +48,14 @@ step down pulls the rail to about 1 V until MRN has lowered GATE, and the rail t
 
 ## Results
 
-Every figure below comes from the extracted leaves (all four drawn leaves extracted, capacitance only, with
-the hand-computed wiring resistance of jalon_clamp.sp), from the run `signoff run signoff/jalon_clamp.toml`
-that `.ci/run` made on a clean clone of commit 526c7b7 on 2026-12-25. Later commits changed only documents and
-signoff/pending, and the clean-clone CI run of commit 5fc085c (18 min 8 s) gave the same figures. After it,
-the driver and trigger_stage scripts took their pins and labels from a shared helper, and their drawings
-compare identical shape for shape with those of that run. Worst is the corner (and seed) that sets
-the figure. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. This run ends in SIGNOFF
-OPEN, and what is open is listed in signoff/pending.
+Every figure below comes from the run `signoff run signoff/jalon_clamp.toml` that `.ci/run` made on a clean
+clone of commit 3a6c66d on 2026-12-25, with an empty HOME. The transistor figures come from the extracted
+leaves (all four drawn leaves extracted, capacitance only, with the hand-computed wiring resistance of
+jalon_clamp.sp). The model bench's figures come from the Python model, which that bench fits from its own
+block runs of the same extracted leaves. Worst is the corner (and seed) that sets the figure. Only
+`SIGNOFF PASS` on the last line of `signoff run` is signed off. This run ends in SIGNOFF OPEN, and what is
+open is listed in signoff/pending. The tables are printed by `scripts/datasheet_tables.py --readme` from the
+run's spec/values.csv.
 
 | Row | Figure | Limit | Worst corner | Met | Source |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ OPEN, and what is open is listed in signoff/pending.
 | release_current | 0.41463 uA (0.0092676 to 0.41463) | at most 10 uA | strong_hot sample 8 | yes | extracted |
 | idd_tt | 0.28439 uA | at most 1 uA | tt | yes | extracted |
 | leak_hot | 4.3736 uA | at most 20 uA | strong_hot | yes | extracted |
-| model_agreement | not measured | at most 5 % | | no, pending (model not built) | |
+| model_agreement | 1.0222 % | at most 5 % | tt | yes | model |
 | rc_product | 40.495 ns | at most 100 ns | tt | yes | extracted |
 | ramp200_current (stretch) | 7.8118 mA (0.10281 to 7.8118) | at most 1 mA | strong_hot | no (stretch, printed) | extracted |
 | hbm_peak_3v0 (stretch) | 2.1215 V | at most 3 V | tt | yes | extracted |
@@ -82,6 +82,11 @@ OPEN, and what is open is listed in signoff/pending.
 | release_fired | 1.3431 V (1.3431 to 1.6223) | at least 1 V | strong_cold sample 6 | yes | extracted |
 | hbm_levels | 2.139 V (1.7668 to 2.139) | at most 3.3 V | weak_cold | yes | extracted |
 | loop_pm | 109.91 deg (109.91 to 112.61) | at least 45 deg | strong_cold | yes | extracted |
+| tlp_r_on | 0.70817 Ohm (0.44615 to 0.70817) | at most 1 Ohm | weak_hot | yes | extracted |
+| tlp_hbm_v | 2.2992 V (1.9784 to 2.2992) | at most 3.3 V | weak_hot | yes | extracted |
+| tlp_settled | 4 points (3 to 4) | at most 0 points | tt | no, pending | extracted |
+| trigger_threshold | 33.656 V/us | at least 13.8, at most 500 V/us | tt | yes | model |
+| trigger_spread | 33.545 V/us (33.545 to 33.719) | at least 13.8, at most 500 V/us | tt sample 4 | yes | model |
 
 Each drawn leaf also passes its own configuration (`signoff run signoff/LEAF.toml` in the same CI run):
 zero DRC errors, an LVS match, and its one row.
@@ -93,17 +98,17 @@ zero DRC errors, an LVS match, and its one row.
 | driver | tap_flat | 4.0041 % (3.0498 to 4.0041) | at most 5 % | extracted |
 | clamp_slice | slice_ron | 6.4624 Ohm (3.036 to 6.4624) | at most 8 Ohm | extracted |
 
-The planted faults are caught in the same run: the regulator's gain-stage NMOS at minimum length
-(`tests/faults/ms_min_length.patch`) raises the supply current on a 1.2 V rail above idd_tt's limit, and
-the slice drawn without its tie ring (`tests/faults/slice_tie_ring.patch`) fails the kit's DRC (LU.b).
+The three planted faults are caught in the same run. The regulator's gain-stage NMOS at minimum length
+(`tests/faults/ms_min_length.patch`) raises the supply current on a 1.2 V rail above idd_tt's limit (1.36 uA
+in the fault's run), and the slice drawn without its tie ring (`tests/faults/slice_tie_ring.patch`) fails
+the kit's DRC (LU.b). R_T drawn from rhigh in place of rppd (`tests/faults/rt_rhigh.patch`) slows the timer
+about six times (257 ns), so the model's fitted trigger threshold falls to 4.62 V/us, under the 13.8 V/us
+floor of trigger_threshold.
 
-The model bench and its rows came after that run and have not been through a whole signoff run yet.
-Run alone at tt (`signoff sim signoff/jalon_clamp.toml model --corner tt --at temp=27`, part of
-`make model_sweeps`), the model puts the 2 kV peak at 2.100 V against the extracted transistors' 2.121 V,
-so model_agreement reads 1.02 % against its 5 %. The fitted trigger threshold is 33.6 V/us against the
-trigger_threshold row's 13.8 to 500 V/us. The third planted fault, R_T drawn from rhigh
-(`tests/faults/rt_rhigh.patch`), was applied to a copy, drawn with `make layout` and run with the same
-command: the threshold fell to 4.6 V/us and trigger_threshold failed. doc/model.rst describes the model.
+The model puts the 2 kV peak at tt at 2.100 V against the extracted transistors' 2.121 V, so
+model_agreement reads 1.02 % against its 5 %. Its trigger threshold, the ramp rate to 1.32 V that fires the
+trigger, is 33.7 V/us at tt and moves by 0.5 % over four mismatch seeds (trigger_spread). doc/model.rst
+describes the model, and doc/model_sweeps.rst gives its sweeps over temperature and HBM level.
 
 loop_ripple is missed on the extracted leaves at strong_hot and weak_hot, while it was met at every corner on
 the schematic. It is no limit cycle (loop_pm is 110 degrees at every corner). At strong_hot a waveform shows
@@ -133,8 +138,9 @@ network peaks at 1.33 A, and from a holding level at the 1.95 V top of v_reg the
 
 ![TLP I-V at tt and weak_hot](doc/img/tlp_iv.png)
 
-The figures and the plot come from the extracted leaves, `make tlp_plot` (signoff sim of the tlp bench at tt
-and weak_hot) on commit bc8c57b. No other corner was run, and a tlp run takes about 56 s of CPU.
+The plot comes from the extracted leaves, `make tlp_plot` (signoff sim of the tlp bench at tt and weak_hot)
+on commit bc8c57b, and the results run (3a6c66d) gave the same figures as the table. The tlp bench runs at
+tt and weak_hot only.
 
 The points up to 0.6 A at tt (0.4 A at weak_hot) are not quasi-static. At tt and up to 1 A the latch does not
 hold through the pulse, because M_FB cannot hold RC low at that rail, so the timer charges RC and TRIG falls
@@ -205,8 +211,11 @@ install script and then `make test`.
 
 ## CPU time
 
-The longest run of each bench in the results run (by its folder's times), rerun on its own with
-`scripts/bench_cpu.py --only BENCH/RUN` on one thread, on the extracted leaves. Budget: a release run at most
+The longest run of each bench, rerun on its own with `scripts/bench_cpu.py --only BENCH/RUN` on one thread,
+on the extracted leaves. The deck benches other than tlp were timed on the folders of the clean-clone run of
+commit 526c7b7, and their decks and circuits have not changed since. The tlp runs were timed on the folders
+of the results run (3a6c66d). The model bench is a command, so its figure is the CPU time that the command
+itself reports (cpu_s, its own and its ngspice runs') in the results run. Budget: a release run at most
 100 s, the whole signoff run at most 15 minutes on 8 cores.
 
 | Bench | Runs | Longest run | CPU (s) |
@@ -224,12 +233,14 @@ The longest run of each bench in the results run (by its folder's times), rerun 
 | timer | 1 | tt | 0.3 |
 | idd | 1 | tt | 13.3 |
 | leak | 1 | strong_hot | 14.7 |
+| tlp | 2 | weak_hot | 51.2 |
+| model | 5 | tt | 94.8 |
 
-The whole `.ci/run` of the results run took 18 min 0 s of wall time on 8 cores (132 CPU-minutes, with the
-leaves' own configurations, DRC, LVS, extraction, the two planted faults, the Python set-up and pytest). The
-release run is inside its budget at 79 s, and the whole run misses its 15 minutes, which signoff/pending lists.
-Most of the time goes to the 50 hold runs (10 seeds at five corners, about 53 minutes by their folders' times) and the 50 release
-runs (about 51 CPU-minutes).
+The whole `.ci/run` of the results run took 16 min 44 s of wall time on 8 cores (110 CPU-minutes, with the
+leaves' own configurations, DRC, LVS, extraction, the three planted faults, the Python set-up and pytest).
+The release run is inside its budget at 79 s, and the whole run misses its 15 minutes, which signoff/pending
+lists. Most of the time goes to the 50 hold runs and the 50 release runs (about 53 and 51 CPU-minutes by
+the folders' times of the run of 526c7b7).
 
 ## Documents
 
