@@ -209,9 +209,23 @@ def main():
     else:
         say("The model and the transistors agree at every spot check.")
     say("The threshold is found on the transistors by bisection (9 runs, a bracket of about 1.2 %) and")
-    say("interpolated inside the last bracket at the fired criterion. The model fires from the first map")
-    say("step above it, by construction. Every temperature keeps the 1 us ramp of the ramp row far below")
-    say("the threshold.")
+    say("interpolated inside the last bracket at the fired criterion.")
+
+    # the model fires at its threshold's lag, so it should fire from the first map step above it
+    rates = RAMP_TOP_V / MAP_RAMPS_S * 1e-6
+    late = []
+    for temp, threshold, _, fired, _ in rows:
+        above = rates[rates > threshold]
+        firing = rates[np.array(fired)]
+        if firing.size == 0 or above.size == 0 or firing.min() > above.min() * (1 + 1e-9):
+            late.append((temp, above.min(), firing.min() if firing.size else float("nan")))
+    if late:
+        say("The model fires from the first map step above the threshold at every temperature but "
+            + ", ".join(f"{temp:g} C, where it holds on the {step:.3g} V/us step and fires from {first:.3g} V/us"
+                        for temp, step, first in late) + ".")
+    else:
+        say("The model fires from the first map step above the threshold at every temperature.")
+    say("Every temperature keeps the 1 us ramp of the ramp row far below the threshold.")
     say("")
     say("Peak rail voltage over HBM levels")
     say("---------------------------------")
