@@ -5,7 +5,7 @@ Model sweeps
 
 The clamp model (jalon/clamp.py) is fitted by the model bench from its own block runs of the
 extracted leaves at one corner, and the sweeps below run it where the transistors would take too
-long. Every figure here comes from ``make model_sweeps``, whose runs were made on commit 02cf5a8, and the spot checks and this page on commit 29ac402.
+long. Every figure here comes from ``make model_sweeps``, whose runs were made on commit 9e13ce9, and the spot checks and this page on commit 978e237 with uncommitted changes.
 A figure marked model comes from the fitted model, and one marked transistors from ngspice on the
 extracted leaves with the hand-computed wiring of jalon_clamp.sp.
 
@@ -28,30 +28,31 @@ fired the trigger when the clamp's current passed 50 mA.
      - Model fires from (V/us)
      - Spot checks: ramp, transistors, model, peak current
    * - -40
-     - 41.36
-     - 41.7
-     - 1000 ns held, held, 0.0358 mA; 39.89 ns held, held, 4.03 mA; 25.53 ns fired, fired, 217 mA
+     - 41.44
+     - 52.4
+     - 1000 ns held, held, 0.0358 mA; 39.81 ns held, held, 4.03 mA; 25.48 ns fired, fired, 217 mA
    * - 0
-     - 36.63
+     - 36.73
      - 41.7
-     - 1000 ns held, held, 0.0335 mA; 45.04 ns held, held, 5.21 mA; 28.83 ns fired, fired, 213 mA
+     - 1000 ns held, held, 0.0335 mA; 44.93 ns held, held, 5.21 mA; 28.75 ns fired, fired, 213 mA
    * - 27
-     - 33.65
+     - 33.66
      - 41.7
      - 1000 ns held, held, 0.0319 mA; 49.03 ns held, held, 6.09 mA; 31.38 ns fired, fired, 209 mA
    * - 85
-     - 27.71
+     - 27.55
      - 33.1
-     - 1000 ns held, held, 0.0347 mA; 59.55 ns held, held, 8.13 mA; 38.11 ns fired, fired, 202 mA
+     - 1000 ns held, held, 0.0347 mA; 59.88 ns held, held, 8.12 mA; 38.32 ns fired, fired, 202 mA
    * - 125
-     - 23.95
+     - 23.89
      - 26.3
-     - 1000 ns held, held, 0.0597 mA; 68.88 ns held, held, 9.63 mA; 44.08 ns fired, fired, 197 mA
+     - 1000 ns held, held, 0.0597 mA; 69.06 ns held, held, 9.63 mA; 44.2 ns fired, fired, 197 mA
 
 The model and the transistors agree at every spot check.
-The threshold is found on the transistors by bisection (9 runs), so it stands within about 0.6 %
-of the rate where the trigger starts to fire. The model fires from the first map step above it,
-by construction. Every temperature keeps the 1 us ramp of the ramp row far below the threshold.
+The threshold is found on the transistors by bisection (9 runs, a bracket of about 1.2 %) and
+interpolated inside the last bracket at the fired criterion.
+The model fires from the first map step above the threshold at every temperature but -40 C, where it holds on the 41.7 V/us step and fires from 52.4 V/us.
+Every temperature keeps the 1 us ramp of the ramp row far below the threshold.
 
 Peak rail voltage over HBM levels
 ---------------------------------
@@ -111,9 +112,9 @@ is skipped at a seed, so the model's own 2 kV peak is given instead of the agree
      - Most
      - Spread (%)
    * - threshold_v_per_us
-     - 33.65
-     - 33.65
-     - 0
+     - 33.55
+     - 33.72
+     - 0.52
    * - timer_ns
      - 40.42
      - 40.62
@@ -147,10 +148,10 @@ is skipped at a seed, so the model's own 2 kV peak is given instead of the agree
      - 0.5208
      - 0.022
    * - delay_ps
-     - 452.7
-     - 453.4
-     - 0.15
+     - 452.8
+     - 453.2
+     - 0.092
    * - model_peak_v
      - 2.099
      - 2.1
-     - 0.067
+     - 0.059
