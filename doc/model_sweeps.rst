@@ -5,7 +5,7 @@ Model sweeps
 
 The clamp model (jalon/clamp.py) is fitted by the model bench from its own block runs of the
 extracted leaves at one corner, and the sweeps below run it where the transistors would take too
-long. Every figure here comes from ``make model_sweeps``, whose runs were made on commit 9e13ce9, and the spot checks and this page on commit 978e237 with uncommitted changes.
+long. Every figure here comes from ``make model_sweeps``, whose runs were made on commit 9e13ce9, and the spot checks and this page on commit 72249f4.
 A figure marked model comes from the fitted model, and one marked transistors from ngspice on the
 extracted leaves with the hand-computed wiring of jalon_clamp.sp.
 
