@@ -229,7 +229,7 @@ than 1 mA at that gate voltage.
 The map comes from the fitted model, fitted at tt at five temperatures from -40 to 125 C by ``make
 model_sweeps``, with transistor spot checks at three ramps a temperature (triangles). It marks where a ramp
 to 1.32 V through 1 Ohm fires the trigger (the clamp's current passes 50 mA). The threshold falls from
-41.4 V/us at -40 C to 24.0 V/us at 125 C (33.7 V/us at 27 C), so a ramp to 1.32 V in 1 us (1.32 V/us)
+41.4 V/us at -40 C to 23.9 V/us at 125 C (33.7 V/us at 27 C), so a ramp to 1.32 V in 1 us (1.32 V/us)
 stays a factor of 18 or more below it, and one in 200 ns (6.6 V/us) a factor of 3.6. The 200 ns ramp
 still lifts GATE through C_F without firing the trigger, which is what the stretch row ramp200_current
 sees at the strong corners.
@@ -335,7 +335,7 @@ The trigger fired in every run. With 1 nF or more (and from 200 pF on at weak_ho
 comes in the first 5 ns. It is then set by the array at the network's peak current, close to what the 1 A
 pulse gives, and it changes little with more capacitance. Even at 5 nF the rail rises at about 200 V/us
 (I / C_rail) when it passes 1 V, two decades faster than a power-up ramp to 1.32 V in 1 us, and about eight
-times the model's trigger threshold at 125 C (24.0 V/us). By the same estimate the discharge would rise more
+times the model's trigger threshold at 125 C (23.9 V/us). By the same estimate the discharge would rise more
 slowly than the threshold only with about 50 nF on the rail, which was not run. Note that a 2 kV discharge
 carries 200 nC, so decoupling alone would hold the rail under 3.3 V only from about 60 nF on.
 

@@ -332,6 +332,19 @@ release level at weak_cold.
 thresholds set as fixed currents did not sit at 10 and 90 % of the actual pulse. The hbm bench now takes 10 and
 90 % of the measured peak (8.66 ns at tt).
 
+**A ramp's gate alone did not tell a fired trigger.** The model bench's threshold search first counted a
+ramp as fired when GATE passed half the rail. C_F and the array's gate-drain capacitance lift GATE that far
+on ramps that never fire the trigger (0.68 V on a 50 ns ramp with 6 mA in the array), and at 125 C a ramp
+drew 196 mA while HOLD stayed under half the rail, so neither node served. A ramp now counts as fired when
+the clamp's current passes 50 mA.
+
+**Every mismatch seed gave the same threshold.** Nine bisections over 20 ns to 10 us leave a bracket of
+about 1.2 %, and the four seeds of trigger_spread all ended in the same bracket, so the row's figure came out
+equal at every seed and showed no spread. The search now interpolates inside its last bracket, in log current
+against log ramp time at the 50 mA criterion, and the seeds read 33.5 to 33.7 V/us at tt
+(``signoff sim signoff/jalon_clamp.toml model --corner tt --samples 4`` on commit 3a6c66d, extracted
+leaves).
+
 Layout
 ------
 

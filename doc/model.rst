@@ -63,7 +63,7 @@ values are those of ``signoff sim signoff/jalon_clamp.toml model --corner tt`` o
    * - Threshold S
      - ramps to 1.32 V through 1 Ohm, 9 bisections in log time over 20 ns to 10 us, then interpolated in log current inside the last bracket; a ramp fired when the clamp's current passed 50 mA
      - threshold_v_per_us
-     - 33.6 V/us
+     - 33.7 V/us
    * - Delay, tau_drive
      - least-squares fit to the rail over the first 4 ns of the 2 A TLP pulse, which starts on the unpowered rail
      - delay_ps, drive_ps
@@ -109,12 +109,12 @@ Rows
      - 1.02 %
    * - trigger_threshold
      - fitted threshold
-     - 13.8 to 500 V/us
-     - 33.6 V/us
+     - 13.9 to 500 V/us
+     - 33.7 V/us
    * - trigger_spread
      - fitted threshold at four mismatch seeds
-     - 13.8 to 500 V/us
-     - see doc/model_sweeps.rst
+     - 13.9 to 500 V/us
+     - 33.5 to 33.7 V/us
 
 At 2 kV the rail peaks 0.84 ns into the event, before the driver has pulled the gate up. Up to then the
 gate rises with the rail through its coupling alone (about half the rail), and the array takes over the
@@ -122,15 +122,17 @@ inductor's current at a gate near 1.07 V. The model's peak therefore rests on k,
 near that gate voltage, and on the delay fitted to the TLP pulse's edge, which has a similar slope.
 
 The trigger_threshold floor keeps the trigger off on the stretch row's 200 ns ramp at every corner. The
-model bench found the lowest threshold at strong_hot (16.0 V/us, strong_cold 25.6 V/us), so tt must stand
-at 6.6 V/us times 33.6 / 16.0, or 13.8 V/us. The ceiling of 500 V/us is the average slope at which a 0.1 kV
+model bench (``signoff sim signoff/jalon_clamp.toml model --corner strong_hot,strong_cold`` on commit
+4c8b23a, extracted leaves) found the lowest threshold at strong_hot (16.0 V/us, strong_cold 25.1 V/us),
+so tt must stand at 6.6 V/us times 33.7 / 16.0, or 13.9 V/us. The ceiling of 500 V/us is the average slope at which a 0.1 kV
 discharge lifts the unclamped rail to 1.32 V. Note that the search itself only reaches 66 V/us (the 20 ns
-ramp), and a trigger that does not fire there fails the bench. At the four seeds of trigger_spread every search ends in the
-same step as at tt (fired at 39.0 ns, held at 39.5 ns, 33.4 to 33.9 V/us), so mismatch moves the
-threshold by less than that step.
+ramp), and a trigger that does not fire there fails the bench. At the four seeds of trigger_spread every
+search ends in the same bisection step as at tt (fired at 39.0 ns, held at 39.5 ns), so the figure is
+interpolated inside that step in log current at the 50 mA criterion, and the seeds read 33.5 to 33.7 V/us
+(0.5 %).
 
 The planted fault tests/faults/rt_rhigh.patch draws R_T from rhigh. The timer then reads 257 ns and
-the threshold 4.6 V/us at tt, and trigger_threshold fails. The same fault moves V_rel to 1.24 V, below
+the threshold 4.62 V/us at tt (the fault's run in CI), and trigger_threshold fails. The same fault moves V_rel to 1.24 V, below
 the top of the supply range.
 
 Limits of the model

@@ -102,7 +102,7 @@ The three planted faults are caught in the same run. The regulator's gain-stage 
 (`tests/faults/ms_min_length.patch`) raises the supply current on a 1.2 V rail above idd_tt's limit (1.36 uA
 in the fault's run), and the slice drawn without its tie ring (`tests/faults/slice_tie_ring.patch`) fails
 the kit's DRC (LU.b). R_T drawn from rhigh in place of rppd (`tests/faults/rt_rhigh.patch`) slows the timer
-about six times (257 ns), so the model's fitted trigger threshold falls to 4.62 V/us, under the 13.8 V/us
+about six times (257 ns), so the model's fitted trigger threshold falls to 4.62 V/us, under the 13.9 V/us
 floor of trigger_threshold.
 
 The model puts the 2 kV peak at tt at 2.100 V against the extracted transistors' 2.121 V, so
