@@ -341,9 +341,8 @@ the clamp's current passes 50 mA.
 **Every mismatch seed gave the same threshold.** Nine bisections over 20 ns to 10 us leave a bracket of
 about 1.2 %, and the four seeds of trigger_spread all ended in the same bracket, so the row's figure came out
 equal at every seed and showed no spread. The search now interpolates inside its last bracket, in log current
-against log ramp time at the 50 mA criterion, and the seeds read 33.5 to 33.7 V/us at tt
-(``signoff sim signoff/jalon_clamp.toml model --corner tt --samples 4`` on commit 3a6c66d, extracted
-leaves).
+against log ramp time at the 50 mA criterion, and the seeds read 33.5 to 33.7 V/us at tt (trigger_spread
+in the clean-clone CI run of commit 3a6c66d, extracted leaves).
 
 Layout
 ------
