@@ -7,6 +7,8 @@ import pathlib
 import sys
 import tomllib
 
+from datasheet_tables import limit_text
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "crossings/crossings.toml"
 
@@ -62,15 +64,6 @@ def read_run(folder):
     return rows
 
 
-def limit(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    return ", ".join(parts) + f" {spec.get('unit', '')}".rstrip()
-
-
 def main():
     build = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/crossings")
     names = corners(CONFIG)
@@ -100,7 +93,7 @@ def main():
     lines.append("     - Netlist")
     for name in ordered:
         lines.append(f"   * - {name}")
-        lines.append(f"     - {limit(by_name[name])}")
+        lines.append(f"     - {limit_text(by_name[name])}")
         netlist = ""
         for corner in names:
             if name not in results[corner]:
