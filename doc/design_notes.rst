@@ -363,6 +363,13 @@ idd bench at tt read 251,849 uA against the 1 uA limit.
 through a TopMetal1 strap drawn around a single TopVia1 (1.26 um wide), and DRC reported TM1.a (1.64 um). The
 strap is now drawn 1.64 um wide.
 
+**Two fault builds crashed each other.** With the R_T fault added, signoff builds both circuit faults
+(``make layout`` in a copy of the tree each) at the same time, and in one clean-clone CI run (commit 5ea24ed)
+the idd_tt fault's build failed with FileNotFoundError on /tmp/bondpad_code_pre.py. The kit's PCell loader
+writes and deletes that fixed file, so two drawing processes must not load it at once. layout/kit.py now
+holds an exclusive file lock from before the kit's import to the process's end. Six drawings of the slice
+started together all finished, and each compares identical, shape for shape, with the one drawn alone.
+
 Planted fault
 -------------
 

@@ -5,7 +5,15 @@ import sys
 _KLAYOUT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [_KLAYOUT_PYTHON, os.path.join(_KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
 
+import fcntl  # noqa: E402
+
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell loader writes and deletes a fixed file under /tmp, so two drawing processes at
+# once (the planted faults build in parallel) can crash each other. The lock is held until exit.
+_PCELL_LOCK = open("/tmp/jalon_clamp_sg13g2_pycells.lock", "w")
+fcntl.flock(_PCELL_LOCK, fcntl.LOCK_EX)
+
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 LAYERS = {
