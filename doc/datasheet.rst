@@ -219,7 +219,7 @@ constant times the ramp rate, and the trigger fires only when that lag brings RC
 the timer's 40 ns, a ramp to 1.32 V in 1 us lags RC by about 53 mV, and one in 200 ns by about 0.26 V.
 The ramp bench (0 to 1.32 V in 1 us through 1 Ohm, every corner and ten seeds) holds the ramp_current row,
 and the 200 ns ramp is the stretch row ramp200_current. In the results run (the clean-clone CI run of
-commit 3a6c66d) the 200 ns ramp fired the trigger at no corner, but C_F and the array's gate-drain
+commit 875bada) the 200 ns ramp fired the trigger at no corner, but C_F and the array's gate-drain
 capacitance lifted GATE to 0.55 to 0.59 V, and at strong_cold and strong_hot the fast array conducted more
 than 1 mA at that gate voltage.
 

@@ -49,7 +49,9 @@ step down pulls the rail to about 1 V until MRN has lowered GATE, and the rail t
 ## Results
 
 Every figure below comes from the run `signoff run signoff/jalon_clamp.toml` that `.ci/run` made on a clean
-clone of commit 3a6c66d on 2026-12-25, with an empty HOME. The transistor figures come from the extracted
+clone of commit 875bada on 2026-12-25, with an empty HOME. The clean-clone run of commit 3a6c66d gave the
+same figures, and the commits between them raised the floor of the two trigger rows from 13.8 to 13.9 V/us
+and made the leaf scripts load the kit's PCells one process at a time. The transistor figures come from the extracted
 leaves (all four drawn leaves extracted, capacitance only, with the hand-computed wiring resistance of
 jalon_clamp.sp). The model bench's figures come from the Python model, which that bench fits from its own
 block runs of the same extracted leaves. Worst is the corner (and seed) that sets the figure. Only
@@ -85,8 +87,8 @@ run's spec/values.csv.
 | tlp_r_on | 0.70817 Ohm (0.44615 to 0.70817) | at most 1 Ohm | weak_hot | yes | extracted |
 | tlp_hbm_v | 2.2992 V (1.9784 to 2.2992) | at most 3.3 V | weak_hot | yes | extracted |
 | tlp_settled | 4 points (3 to 4) | at most 0 points | tt | no, pending | extracted |
-| trigger_threshold | 33.656 V/us | at least 13.8, at most 500 V/us | tt | yes | model |
-| trigger_spread | 33.545 V/us (33.545 to 33.719) | at least 13.8, at most 500 V/us | tt sample 4 | yes | model |
+| trigger_threshold | 33.656 V/us | at least 13.9, at most 500 V/us | tt | yes | model |
+| trigger_spread | 33.545 V/us (33.545 to 33.719) | at least 13.9, at most 500 V/us | tt sample 4 | yes | model |
 
 Each drawn leaf also passes its own configuration (`signoff run signoff/LEAF.toml` in the same CI run):
 zero DRC errors, an LVS match, and its one row.
@@ -139,7 +141,7 @@ network peaks at 1.33 A, and from a holding level at the 1.95 V top of v_reg the
 ![TLP I-V at tt and weak_hot](doc/img/tlp_iv.png)
 
 The plot comes from the extracted leaves, `make tlp_plot` (signoff sim of the tlp bench at tt and weak_hot)
-on commit bc8c57b, and the results run (3a6c66d) gave the same figures as the table. The tlp bench runs at
+on commit bc8c57b, and the results run (875bada) gave the same figures as the table. The tlp bench runs at
 tt and weak_hot only.
 
 The points up to 0.6 A at tt (0.4 A at weak_hot) are not quasi-static. At tt and up to 1 A the latch does not
@@ -214,8 +216,8 @@ install script and then `make test`.
 The longest run of each bench, rerun on its own with `scripts/bench_cpu.py --only BENCH/RUN` on one thread,
 on the extracted leaves. The deck benches other than tlp were timed on the folders of the clean-clone run of
 commit 526c7b7, and their decks and circuits have not changed since. The tlp runs were timed on the folders
-of the results run (3a6c66d). The model bench is a command, so its figure is the CPU time that the command
-itself reports (cpu_s, its own and its ngspice runs') in the results run. Budget: a release run at most
+of the clean-clone run of 3a6c66d. The model bench is a command, so its figure is the CPU time that the
+command itself reports (cpu_s, its own and its ngspice runs') in that run. Budget: a release run at most
 100 s, the whole signoff run at most 15 minutes on 8 cores.
 
 | Bench | Runs | Longest run | CPU (s) |
@@ -236,11 +238,13 @@ itself reports (cpu_s, its own and its ngspice runs') in the results run. Budget
 | tlp | 2 | weak_hot | 51.2 |
 | model | 5 | tt | 94.8 |
 
-The whole `.ci/run` of the results run took 16 min 44 s of wall time on 8 cores (110 CPU-minutes, with the
-leaves' own configurations, DRC, LVS, extraction, the three planted faults, the Python set-up and pytest).
-The release run is inside its budget at 79 s, and the whole run misses its 15 minutes, which signoff/pending
-lists. Most of the time goes to the 50 hold runs and the 50 release runs (about 53 and 51 CPU-minutes by
-the folders' times of the run of 526c7b7).
+The whole clean-clone `.ci/run` of commit 3a6c66d took 16 min 44 s of wall time on 8 cores (110
+CPU-minutes, with the leaves' own configurations, DRC, LVS, extraction, the three planted faults, the Python
+set-up and pytest). The results run of 875bada, with the same benches, took 24 min 2 s (160 CPU-minutes).
+The machine ran slower then, since the same model run reported 154 CPU-seconds against 95. The release run
+is inside its budget at 79 s, and the whole run misses its 15 minutes, which signoff/pending lists. Most of
+the time goes to the 50 hold runs and the 50 release runs (about 53 and 51 CPU-minutes by the folders'
+times of the run of 526c7b7).
 
 ## Documents
 
