@@ -90,7 +90,7 @@ def main():
     # TLP
     runner.run("tlp", blockruns.tlp_deck(), ["tlp_reached"])
     pulses = len(blockruns.TLP_CURRENTS_A)
-    rail_points, gate_points = fit.tlp_points(folder / "tlp_wave.txt", folder / "tlp_gate.txt", pulses)
+    wave, rail_points, gate_points = fit.tlp_points(folder / "tlp_wave.txt", folder / "tlp_gate.txt", pulses)
     try:
         r_on_ohm, v0_v = fit.tlp.slope_resistance(rail_points)
     except fit.tlp.TlpError as error:
@@ -129,7 +129,6 @@ def main():
                        leak_ua=leak["leak_ua"], vdd_v=vdd_v, surface=surface)
 
     # turn-on from the first TLP pulse, which starts on the unpowered rail
-    wave = fit.tlp.read_waveform(folder / "tlp_wave.txt")
     rms_v = fit.fit_turn_on(model, wave, blockruns.tlp_levels()[0], blockruns.tlp_times()[0])
     figures["turn_on_rms_mv"] = rms_v * 1e3
     fit.save(model, folder)

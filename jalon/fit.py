@@ -34,15 +34,16 @@ def knee_v(surface, current_a=KNEE_A):
 
 
 def tlp_points(wave_path, gate_path, pulses):
-    """Rail and gate TLP points of the same pulses, both sorted by current."""
+    """The rail's waveform, and the rail and gate TLP points of the same pulses, sorted by current."""
     try:
-        rail = tlp.extract(tlp.read_waveform(wave_path))
+        wave = tlp.read_waveform(wave_path)
+        rail = tlp.extract(wave)
         gate = tlp.extract(tlp.read_waveform(gate_path))
     except tlp.TlpError as error:
         raise BlockRunError(f"TLP: {error}") from None
     if len(rail) != pulses or len(gate) != pulses:
         raise BlockRunError(f"TLP: {len(rail)} pulses in the record, expected {pulses}")
-    return rail, gate
+    return wave, rail, gate
 
 
 def surface_error_pct(surface, rail_points, gate_points):
