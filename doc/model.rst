@@ -38,7 +38,8 @@ Parameters and block runs
 -------------------------
 
 Each parameter comes from one block run at the corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The
-values are those of ``signoff sim signoff/jalon_clamp.toml model --corner tt`` on the extracted leaves.
+values are those of ``signoff sim signoff/jalon_clamp.toml model --corner tt`` on commit 632393b, on the
+extracted leaves.
 
 .. list-table::
    :header-rows: 1
