@@ -51,7 +51,8 @@ step down pulls the rail to about 1 V until MRN has lowered GATE, and the rail t
 Every figure below comes from the run `signoff run signoff/jalon_clamp.toml` that `.ci/run` made on a clean
 clone of commit 875bada on 2026-12-25, with an empty HOME. The clean-clone run of commit 3a6c66d gave the
 same figures, and the commits between them raised the floor of the two trigger rows from 13.8 to 13.9 V/us
-and made the leaf scripts load the kit's PCells one process at a time. The transistor figures come from the extracted
+and made the leaf scripts load the kit's PCells one process at a time. The clean-clone run of 632393b,
+after the model bench came to read its TLP waveform once, gave the same figures again. The transistor figures come from the extracted
 leaves (all four drawn leaves extracted, capacitance only, with the hand-computed wiring resistance of
 jalon_clamp.sp). The model bench's figures come from the Python model, which that bench fits from its own
 block runs of the same extracted leaves. Worst is the corner (and seed) that sets the figure. Only
@@ -240,8 +241,9 @@ command itself reports (cpu_s, its own and its ngspice runs') in that run. Budge
 
 The whole clean-clone `.ci/run` of commit 3a6c66d took 16 min 44 s of wall time on 8 cores (110
 CPU-minutes, with the leaves' own configurations, DRC, LVS, extraction, the three planted faults, the Python
-set-up and pytest). The results run of 875bada, with the same benches, took 24 min 2 s (160 CPU-minutes).
-The machine ran slower then, since the same model run reported 154 CPU-seconds against 95. The release run
+set-up and pytest). The results run of 875bada, with the same benches, took 24 min 2 s (160 CPU-minutes),
+and the run of 632393b 28 min 6 s (186 CPU-minutes). The machine ran slower then, since the same model run
+reported 154 and 168 CPU-seconds against 95. The release run
 is inside its budget at 79 s, and the whole run misses its 15 minutes, which signoff/pending lists. Most of
 the time goes to the 50 hold runs and the 50 release runs (about 53 and 51 CPU-minutes by the folders'
 times of the run of 526c7b7).
