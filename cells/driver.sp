@@ -28,13 +28,14 @@ XCS1 VDD SENSE cap_cmim w=44.5u l=44.5u
 XCS2 SENSE VSS cap_cmim w=35u l=35u
 
 * gain stage, enabled by the flag
-XRL VDD REGN VSS rppd w=0.5u l=23.5u b=7
-XMS REGN SENSE FOOT VSS sg13_hv_nmos w=2u l=2u
+XRL1 VDD REGP VSS rppd w=0.5u l=39u b=7
+XRL2 REGP REGN VSS rppd w=0.5u l=30u b=7
+XMS REGN SENSE FOOT VSS sg13_hv_nmos w=2u l=4u
 XMEN FOOT ARM VSS VSS sg13_hv_nmos w=2u l=0.5u
 
 * output stage
-XMR GATE REGN VDD VDD sg13_hv_pmos w=0.5u l=4u
-XMRN GATE REGN VSS VSS sg13_hv_nmos w=2u l=1u
+XMR GATE REGP VDD VDD sg13_hv_pmos w=2u l=1u
+XMRN GATE REGN VSS VSS sg13_hv_nmos w=8u l=1u
 
 * reset of the latch, REGN buffered
 XMPR1 RSTB REGN VDD VDD sg13_hv_pmos w=1u l=0.5u
@@ -43,7 +44,7 @@ XMPR2 RST RSTB VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMNR2 RST RSTB VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * arming flag
-XMPA ARMB ARM VDD VDD sg13_hv_pmos w=0.5u l=4u
+XMPA ARMB ARM VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMNA ARMB ARM VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMPB ARM ARMB VDD VDD sg13_hv_pmos w=0.5u l=4u
 XMNB ARM ARMB VSS VSS sg13_hv_nmos w=1u l=0.5u
@@ -56,7 +57,8 @@ XMPG GLOW GATE VDD VDD sg13_hv_pmos w=0.5u l=8u
 XMNG GLOW GATE VSS VSS sg13_hv_nmos w=4u l=0.5u
 
 * GATE held down while disarmed
-XMOFF GATE ARMB VSS VSS sg13_hv_nmos w=4u l=0.5u
+XMOFF GATE ARMB VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2
+XCARMB VDD ARMB cap_cmim w=8u l=8u
 
 * VDD to GATE, 4.5 pF
 XCF VDD GATE cap_cmim w=55u l=55u
