@@ -30,7 +30,7 @@ XCS2 SENSE VSS cap_cmim w=35u l=35u
 * gain stage, enabled by the flag
 XRL1 VDD REGP VSS rppd w=0.5u l=39u b=7
 XRL2 REGP REGN VSS rppd w=0.5u l=30u b=7
-XMS REGN SENSE FOOT VSS sg13_hv_nmos w=2u l=4u
+XMS REGN SENSE FOOT VSS sg13_hv_nmos w=2.2u l=4u
 XMEN FOOT ARM VSS VSS sg13_hv_nmos w=2u l=0.5u
 
 * output stage
@@ -38,8 +38,8 @@ XMR GATE REGP VDD VDD sg13_hv_pmos w=2u l=1u
 XMRN GATE REGN VSS VSS sg13_hv_nmos w=8u l=1u
 
 * reset of the latch, REGN buffered
-XMPR1 RSTB REGN VDD VDD sg13_hv_pmos w=1u l=0.5u
-XMNR1 RSTB REGN VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMPR1 RSTB REGN VDD VDD sg13_hv_pmos w=0.5u l=2u
+XMNR1 RSTB REGN VSS VSS sg13_hv_nmos w=8u l=1u
 XMPR2 RST RSTB VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMNR2 RST RSTB VSS VSS sg13_hv_nmos w=1u l=0.5u
 
