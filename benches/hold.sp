@@ -17,7 +17,7 @@ Xdut vdd 0 jalon_clamp
 * Its supply is set to the release level found by the sweep before the DC run.
 Vprobe pvdd 0 1.6
 Vprc prc 0 0
-Xprobe pvdd prc ptrig 0 trigger_stage
+Xprobe pvdd prc ptrig 0 0 trigger_stage
 Xprobe_load pvdd ptrig pgate 0 driver
 
 .options method=gear reltol=1e-4
