@@ -1,4 +1,4 @@
-"""trigger_stage: INV1, INV_FB with its HOLD load, the HOLD divider and M_FB (cells/trigger_stage.sp)."""
+"""trigger_stage: INV1, INV_FB with its HOLD load, the HOLD divider, M_FB and its reset (cells/trigger_stage.sp)."""
 import os
 import sys
 
@@ -11,6 +11,7 @@ MN1 = (4.0, 0.45, 1)
 MP2 = (4.0, 0.45, 1)
 MN2 = (1.0, 0.45, 1)
 MFB = (4.2, 1.5, 1)
+MR = (1.0, 1.0, 1)
 RH_W = 0.5
 RH_L = 192.0
 RH_UNIT = 16.0
@@ -22,7 +23,7 @@ RF_UNIT_MAX = 20.0
 # floor plan, um
 NMOS_Y = 2.6
 PMOS_Y = 16.6
-TRACK_Y0 = 9.0
+TRACK_Y0 = 8.0
 TRACK_PITCH = 1.0
 ARRAY_X = 19.0
 
@@ -34,7 +35,8 @@ def draw(path):
     mn1 = Mos(drawing, "nmosHV", *MN1, 2.0, NMOS_Y)
     mn2 = Mos(drawing, "nmosHV", *MN2, 5.0, NMOS_Y)
     mfb = Mos(drawing, "nmosHV", *MFB, 10.0, NMOS_Y)
-    nmos_right = mfb.extent()[2]
+    mr = Mos(drawing, "nmosHV", *MR, 14.0, NMOS_Y)
+    nmos_right = mr.extent()[2]
     drawing.rect("ThickGateOx", 1.4, NMOS_Y - 1.0, nmos_right + 0.5, NMOS_Y + MN1[0] + 0.6)
     ptap = drawing.tap("ptap1", 0.0, 0.0, nmos_right + 2.0, 1.0)
 
@@ -57,7 +59,7 @@ def draw(path):
     divider = ResistorArray(drawing, "rhigh", RF_W, unit, counts, divider_x, NMOS_Y + 1.5)
     (rf1_hold, rf1_fbg), (rf2_fbg, rf2_vss) = divider.ends[0], divider.ends[1]
 
-    nets = ["VSS", "TRIG", "RC", "HOLD", "FBG", "VDD"]
+    nets = ["RST", "VSS", "TRIG", "RC", "HOLD", "FBG", "VDD"]
     tracks = {net: TRACK_Y0 + i * TRACK_PITCH for i, net in enumerate(nets)}
     risers = [
         ("VSS", ptap, 8.4), ("VSS", mn1.source[0], mn1.stripe(0)), ("VSS", mn2.source[0], mn2.stripe(0)),
@@ -69,12 +71,13 @@ def draw(path):
         ("HOLD", rf1_hold, (rf1_hold[0] + rf1_hold[2]) / 2), ("HOLD", rh_hold, hold_load.head_x(0)),
         ("VSS", rh_vss, (rh_vss[0] + rh_vss[2]) / 2),
         ("FBG", mfb.gate, mfb.x - 0.9), ("FBG", rf1_fbg, (rf1_fbg[0] + rf1_fbg[2]) / 2),
-        ("FBG", rf2_fbg, (rf2_fbg[0] + rf2_fbg[2]) / 2),
+        ("FBG", rf2_fbg, (rf2_fbg[0] + rf2_fbg[2]) / 2), ("FBG", mr.drain[0], mr.stripe(1)),
+        ("VSS", mr.source[0], mr.stripe(0)), ("RST", mr.gate, mr.stripe(1) + 0.9),
         ("VDD", mp1.source[0], 7.5), ("VDD", mp2.source[0], mp2.stripe(0)), ("VDD", ntap, 9.9),
     ]
     boxes = drawing.route(tracks, risers)
 
-    drawing.ports(boxes, ("VDD", "VSS", "RC", "TRIG"), ("HOLD", "FBG"))
+    drawing.ports(boxes, ("VDD", "VSS", "RC", "TRIG", "RST"), ("HOLD", "FBG"))
     drawing.write(path)
     return drawing
 
