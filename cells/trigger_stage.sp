@@ -27,6 +27,9 @@ XRF2 FBG VSS VSS rhigh w=0.5u l=242u
 XMFB RC FBG VSS VSS sg13_hv_nmos w=4.2u l=1.5u
 
 * reset
-XMRST FBG RST VSS VSS sg13_hv_nmos w=1u l=0.5u
+* The regulator holds M_FB off through it while the rail is below V_reg. At 1u/1u it holds
+* FBG at 0.1 V or less with HOLD anywhere from 1 V to 3.3 V at every corner, and when off its
+* leakage moves FBG by 5 uV at strong_hot.
+XMR FBG RST VSS VSS sg13_hv_nmos w=1u l=1u
 
 .ends trigger_stage
