@@ -28,20 +28,22 @@ XCS1 VDD SENSE cap_cmim w=44.5u l=44.5u
 XCS2 SENSE VSS cap_cmim w=35u l=35u
 
 * gain stage, enabled by the flag
-XRL1 VDD REGP VSS rppd w=0.5u l=39u b=7
-XRL2 REGP REGN VSS rppd w=0.5u l=30u b=7
-XMS REGN SENSE FOOT VSS sg13_hv_nmos w=2.2u l=4u
+XRL1 VDD REGP VSS rppd w=0.5u l=39u b=3
+XRL2 REGP REGN VSS rppd w=0.5u l=30u b=3
+XMS REGN SENSE FOOT VSS sg13_hv_nmos w=4.4u l=4u
 XMEN FOOT ARM VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMENT FOOT TRIG VSS VSS sg13_hv_nmos w=2u l=0.5u
 
 * output stage
 XMR GATE REGP VDD VDD sg13_hv_pmos w=2u l=1u
-XMRN GATE REGN VSS VSS sg13_hv_nmos w=8u l=1u
+XMRN GATE REGN VSS VSS sg13_hv_nmos w=4u l=0.5u
 
 * reset of the latch, REGN buffered
-XMPR1 RSTB REGN VDD VDD sg13_hv_pmos w=0.5u l=2u
-XMNR1 RSTB REGN VSS VSS sg13_hv_nmos w=8u l=1u
+XMPR1 RSTB REGN VDD VDD sg13_hv_pmos w=0.5u l=8u
+XMNR1 RSTB REGN VSS VSS sg13_hv_nmos w=4u l=0.5u
 XMPR2 RST RSTB VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMNR2 RST RSTB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XCRSTB VDD RSTB cap_cmim w=3u l=3u
 
 * arming flag
 XMPA ARMB ARM VDD VDD sg13_hv_pmos w=1u l=0.5u
@@ -49,6 +51,7 @@ XMNA ARMB ARM VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMPB ARM ARMB VDD VDD sg13_hv_pmos w=0.5u l=4u
 XMNB ARM ARMB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMSET ARMB TRIG VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMSETP ARM DRV VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMC1 ARM REGN CLR VSS sg13_hv_nmos w=1u l=0.5u
 XMC2 CLR GLOW VSS VSS sg13_hv_nmos w=1u l=0.5u
 
