@@ -1,11 +1,11 @@
-Release and regulating levels of the clamp, rail swept slowly from a stiff source, and the trip order
+Release and regulating levels of the clamp, rail swept slowly down from a stiff source, and the trip order
 .include cells/trigger.sp
 .include cells/jalon_clamp.sp
 
-* supply: fast edge to 2.5 V, held, down to 1.0 V and back up to 2.05 V at 15 mV/us
+* supply: fast edge to 2.5 V, held, then down to 1.0 V at 15 mV/us
 * The 0.1 Ohm source keeps the array's current from moving the rail; at 0.2 Ohm the
 * tail loop bounced the rail and blurred v_rel.
-Vsup sup 0 pwl(0 0 5n 2.5 1u 2.5 101u 1.0 171u 2.05)
+Vsup sup 0 pwl(0 0 5n 2.5 1u 2.5 101u 1.0)
 Rsup sup rail 0.1
 
 * rail: 20 pF core load, clamp fed through the current sense
@@ -13,22 +13,30 @@ Cload rail 0 20p
 Vsense rail vdd 0
 Xdut vdd 0 jalon_clamp
 
+* M_FB alone: timer and stage on their own copy of the supply, reset tied inactive
+Vsup_fb sup_fb 0 pwl(0 0 5n 2.5 1u 2.5 101u 1.0)
+Rsup_fb sup_fb fbvdd 0.1
+Xfb_timer fbvdd fbrc 0 rc_timer
+Xfb_stage fbvdd fbrc fbtrig 0 0 trigger_stage
+XCfb_rc fbrc 0 cparasitic c=5f
+XCfb_trig fbtrig 0 cparasitic c=5f
+
 * trip probe: a lone trigger_stage with its input swept, TRIG loaded by a driver
 * Its supply is set to the release level found by the sweep before the DC run.
 Vprobe pvdd 0 1.6
 Vprc prc 0 0
-Xprobe pvdd prc ptrig 0 trigger_stage
-Xprobe_load pvdd ptrig pgate 0 driver
+Xprobe pvdd prc ptrig 0 0 trigger_stage
+Xprobe_load pvdd ptrig pgate 0 prst driver
 
 .options method=gear reltol=1e-4
 .control
-save v(vdd) i(vsense) v(xdut.xtrig.xstage.hold) v(xdut.xtrig.trig)
+save v(vdd) i(vsense) v(xdut.xtrig.xstage.hold) v(fbvdd) v(xfb_stage.hold)
 save v(pvdd) v(prc) v(ptrig) v(xprobe.hold)
-tran 1n 171u 0 50n
-let reached_end = time[length(time) - 1] ge 171u - 1p
+tran 1n 101u 0 50n
+let reached_end = time[length(time) - 1] ge 101u - 1p
 let isense = i(vsense)
 
-* release on the way down, where HOLD falls through half the rail
+* combined release, where HOLD falls through half the rail
 * Each crossing is looked for only where a max or min shows it exists, so no
 * measure fails and none keeps a stale value.
 let hold_margin = v(xdut.xtrig.xstage.hold) - 0.5*v(vdd)
@@ -37,21 +45,32 @@ set v_rel = failed
 let rel_found = 0
 if reached_end and hold_margin_min lt 0
   meas tran rel_cross find v(vdd) when hold_margin=0 fall=1 td=1u
+  meas tran rel_time when hold_margin=0 fall=1 td=1u
   set v_rel = "$&rel_cross"
   let rel_found = 1
 end
-let trig_margin = v(xdut.xtrig.trig) - 0.5*v(vdd)
-meas tran trig_margin_min min trig_margin from=1u to=101u
-if reached_end and trig_margin_min lt 0
-  meas tran v_trig find v(vdd) when trig_margin=0 fall=1 td=1u
+
+* regulating level, where the clamp's current falls through 1 mA after the release
+* The flag clears at the bottom of the sweep, so the regulator is disarmed on any way
+* back up and the level can only be read on the way down.
+set v_reg = failed
+if rel_found
+  set rel_td = "$&rel_time"
+  meas tran isense_rel_max max isense from=$rel_td to=101u
+  meas tran isense_rel_min min isense from=$rel_td to=101u
+  if isense_rel_max gt 1m and isense_rel_min lt 1m
+    meas tran reg_cross find v(vdd) when isense=1m fall=last td=$rel_td
+    set v_reg = "$&reg_cross"
+  end
 end
 
-* regulator on the way up, where the clamp's current rises through 1 mA
-meas tran isense_up_max max isense from=101u to=171u
-set v_reg = failed
-if reached_end and isense_up_max gt 1m
-  meas tran reg_cross find v(vdd) when isense=1m rise=1 td=101u
-  set v_reg = "$&reg_cross"
+* M_FB's own release, where the lone stage's HOLD falls through half its supply
+let fb_margin = v(xfb_stage.hold) - 0.5*v(fbvdd)
+meas tran fb_margin_min min fb_margin from=1u to=101u
+set v_rel_fb = failed
+if reached_end and fb_margin_min lt 0
+  meas tran rel_fb_cross find v(fbvdd) when fb_margin=0 fall=1 td=1u
+  set v_rel_fb = "$&rel_fb_cross"
 end
 
 * trips of the lone stage, on its own supply at the release level
@@ -73,6 +92,7 @@ if rel_found
 end
 
 echo "v_rel = $v_rel"
+echo "v_rel_fb = $v_rel_fb"
 echo "trip_gap_v = $trip_gap_v"
 echo "v_reg = $v_reg"
 .endc
