@@ -25,20 +25,29 @@ Xarray vdd_a gate_a 0 jalon_array
 Vprobe gate_a gate_t dc 0 ac {vac}
 Iprobe 0 gate_t dc 0 ac {iac}
 
+* armed regulator
+* The arming flag is a latch that the operating point could settle either way, so the
+* solution is steered into the armed, released state with GATE part way up, and the result
+* is checked below. With ARM and ARMB alone the 5 and 20 mA points came out disarmed at tt,
+* with the rail at 16.7 V.
+.nodeset v(xtrig.xdriver.arm)=1.7 v(xtrig.xdriver.armb)=0 v(vdd)=1.7 v(vddt)=1.7
++ v(xtrig.rc)=1.7 v(xtrig.trig)=0 v(gate_t)=0.8 v(gate_a)=0.8
+
 .options method=gear reltol=1e-4
 .control
 * tail currents, their names, and the results, one entry a level
-compose currents values 20m 0.5 1
-let pm_values = vector(3)
-let fc_values = vector(3)
-let pm_found = vector(3)*0
-let by_step = vector(3)*0
+compose currents values 5m 20m 0.5 1
+let pm_values = vector(4)
+let fc_values = vector(4)
+let pm_found = vector(4)*0
+let by_step = vector(4)*0
+let op_disarmed = vector(4)*0
 let idx = 0
 let itail_a = 0
 let istep_a = 0
 let op_ok = 0
 
-foreach level 20ma 500ma 1a
+foreach level 5ma 20ma 500ma 1a
   let itail_a = currents[idx]
   set itail_now = "$&itail_a"
   alterparam itail = $itail_now
@@ -56,12 +65,23 @@ foreach level 20ma 500ma 1a
     let trig = v(xtrig.trig)
     let gate = v(gate_t)
     let iarray_ma = i(vsense)*1e3
+    let arm = v(xtrig.xdriver.arm)
+    let armb = v(xtrig.xdriver.armb)
     echo "rail_{$level}_v = $&rail"
     echo "rc_{$level}_v = $&rc"
     echo "trig_{$level}_v = $&trig"
     echo "gate_{$level}_v = $&gate"
     echo "iarray_{$level}_ma = $&iarray_ma"
+    echo "arm_{$level}_v = $&arm"
+    echo "armb_{$level}_v = $&armb"
     let op_ok = 1
+
+    * flag set, or the level fails without the transient stand-in
+    if (arm lt 0.8*rail) or (armb gt 0.2*rail)
+      let op_disarmed[idx] = 1
+      echo "loop $level: the operating point came out disarmed (ARM $&arm V, ARMB $&armb V)"
+      let op_ok = 0
+    end
 
     * operating state: array carries the current, GATE up, rail inside the window
     if iarray_ma lt 900*itail_a
@@ -109,6 +129,25 @@ foreach level 20ma 500ma 1a
     echo "loop $level: drift over 5 ns, rail $&drift_rail_mv mV, GATE $&drift_gate_mv mV"
     if (drift_rail_mv gt 2) or (drift_gate_mv gt 2)
       echo "loop $level: the operating point does not hold"
+      let op_ok = 0
+    end
+  end
+
+  * A failed operating point falls back to a 10 us pseudo-transient, whose end is no
+  * equilibrium: at tt its divider tap sat 1.6 % low and the rail then moved 7 mV in 5 us.
+  if op_ok = 1
+    tran 10n 5u
+    let settle_rail_mv = vecmax(abs(v(vdd) - v(vdd)[0]))*1e3
+    let settle_end = length(time) - 1
+    let settle_arm = v(xtrig.xdriver.arm)[settle_end]
+    let settle_vdd = v(vdd)[settle_end]
+    echo "loop $level: drift over 5 us, rail $&settle_rail_mv mV"
+    if settle_rail_mv gt 1
+      echo "loop $level: the operating point is no equilibrium"
+      let op_ok = 0
+    end
+    if settle_arm lt 0.8*settle_vdd
+      echo "loop $level: the flag falls within 5 us"
       let op_ok = 0
     end
   end
@@ -171,7 +210,8 @@ foreach level 20ma 500ma 1a
         end
       end
     end
-  else
+  end
+  if (op_ok = 0) and (op_disarmed[idx] = 0)
     * transient stand-in: from an unpowered rail, 2.5 us to settle in the tail, then a 5 % step
     * of the current. The rail may climb from V_rel to V_reg as slowly as a few volts a microsecond.
     let by_step[idx] = 1
@@ -227,7 +267,7 @@ end
 
 * figures, each printed only if its own level produced it
 let idx = 0
-foreach level 20ma 500ma 1a
+foreach level 5ma 20ma 500ma 1a
   if by_step[idx] = 1
     echo "loop $level: method step overshoot"
   else
@@ -249,7 +289,7 @@ foreach level 20ma 500ma 1a
   let idx = idx + 1
 end
 
-* least of the three, failed if any failed
+* least of the four, failed if any failed
 if vecmin(pm_found) = 1
   let pm_deg = vecmin(pm_values)
   echo "pm_deg = $&pm_deg"

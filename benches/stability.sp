@@ -16,6 +16,7 @@ Xdut vdd 0 jalon_clamp
 .options method=gear reltol=1e-4
 .tran 0.2n 2.4u 0 0.2n
 .control
+let stair_reached = 0
 run
 meas tran peak_v max v(vdd)
 
@@ -52,9 +53,30 @@ let ripple_v = vecmax(swings)
 * level of the rail on the last step, where the loop regulates just above V_rel
 meas tran level_20ma_v avg v(vdd) from=2200n to=2400n
 
+* hand-over: TRIG's fall through half the rail, timed from the start of its step
+* The fall is looked for after TRIG's highest point above half the rail, which lies in the
+* first step, so the rail's start from 0 V reads as no crossing.
+let reached_end = time[length(time) - 1] ge 2.4u - 1p
+let stair_reached = reached_end
+let trig_margin = v(xdut.xtrig.trig) - 0.5*v(vdd)
+meas tran trig_top max trig_margin
+meas tran trig_top_t max_at trig_margin
+set handover_ns = failed
+if reached_end and trig_top gt 0
+  set top_td = "$&trig_top_t"
+  meas tran trig_low min trig_margin from=$top_td to=2.4u
+  if trig_low lt 0
+    meas tran trig_fall_t when trig_margin=0 fall=1 td=$top_td
+    let step_start = floor(trig_fall_t/400n)*400n
+    let handover = (trig_fall_t - step_start)*1e9
+    let handover_step = step_start/400n + 1
+    echo "handover_step = $&handover_step"
+    set handover_ns = "$&handover"
+  end
+end
+
 * A failed measure leaves no vector, so the figures are echoed only when the run reached
 * its end and every measure ran.
-let reached_end = time[length(time) - 1] ge 2.4u - 1p
 let measured = length(swing_1a) + length(swing_500ma) + length(swing_200ma) + length(swing_100ma) + length(swing_50ma) + length(swing_20ma) + length(level_20ma_v)
 if reached_end and measured = 7
   echo "swing_1a = $&swing_1a"
@@ -70,6 +92,35 @@ else
   echo "ripple_v = failed"
   echo "stair_peak_v = failed"
   echo "stair_level_v = failed"
+end
+echo "handover_ns = $handover_ns"
+
+* rail's fastest climb after each step, steps 2 to 6, over 2 ns spans
+* The rail is resampled on the run's 0.2 ns grid, so a span is ten points, and each
+* step's window starts 20 ns after its edge.
+linearize v(vdd)
+let rail = v(vdd)
+let npts = length(rail)
+let span_start = time[0,npts-11]
+let span_slope = (rail[10,npts-1] - rail[0,npts-11])/2n*1e-6
+let climbs = vector(5)
+let idx = 0
+foreach level 500ma 200ma 100ma 50ma 20ma
+  let window_start = (idx + 1)*400n + 20n
+  let window_end = (idx + 2)*400n - 2n
+  let inside = (span_start ge window_start - 1p) and (span_start le window_end + 1p)
+  let climbs[idx] = vecmax(span_slope*inside - 1e9*(1 - inside))
+  if stair_reached
+    let climb = climbs[idx]
+    echo "climb_{$level}_v_per_us = $&climb"
+  end
+  let idx = idx + 1
+end
+if stair_reached
+  let stair_climb = vecmax(climbs)
+  echo "stair_climb_v_per_us = $&stair_climb"
+else
+  echo "stair_climb_v_per_us = failed"
 end
 .endc
 .end
