@@ -7,7 +7,7 @@ VENV    := build/venv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LEAVES  := $(basename $(notdir $(filter-out layout/kit.py,$(wildcard layout/*.py))))
 PYTHON  := $(VENV)/bin/python
-BENCHES := hbm hbm_levels hbm_fast pulse stability ramp ramp200 release hold loop timer idd leak tlp model
+BENCHES := hbm hbm_levels hbm_fast pulse stability ramp ramp200 release hold loop overshoot timer idd leak tlp model
 CORNERS := tt weak_cold weak_hot strong_cold strong_hot
 
 .PHONY: tools setup test layout rules pictures benches corners crossings plots tlp_plot model_temps model_levels model_seeds model_sweeps netlist cpu datasheet $(BENCHES)
@@ -46,7 +46,7 @@ layout:
 # The loop bench runs without seeds: at one seed of ss_wcs_cold its run was stopped after 9.5 minutes
 # without a result.
 CROSSINGS := ss_wcs_cold ff_bcs_hot sf_wcs_hot fs_wcs_hot ff_hot_low ss_cold_high
-CROSSING_BENCHES := timer hold stability hbm hbm_levels pulse ramp ramp200 release idd leak
+CROSSING_BENCHES := timer hold stability hbm hbm_levels pulse ramp ramp200 release overshoot idd leak
 crossings: tools layout
 	@rm -rf build/crossings; mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \

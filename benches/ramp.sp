@@ -24,6 +24,9 @@ meas tran ipeak max ipin from=0 to=2u
 meas tran gate_peak_v max v(xdut.gate) from=0 to=2u
 meas tran vdd_end_v find v(vdd) at=2u
 
+* regulator off on the settled rail: its output no more than 0.15 V under the rail
+meas tran regn_end_v find v(xdut.xtrig.xdriver.regn) at=2u
+
 * A window past the end of the run reads 0 and a failed measure leaves no vector,
 * so the figure is echoed only when the run reached its end and the measure ran.
 let reached_end = time[length(time) - 1] ge 2u - 1p
@@ -32,6 +35,12 @@ if reached_end and length(iclamp_peak_ma) = 1
   echo "iclamp_peak_ma = $&iclamp_peak_ma"
 else
   echo "iclamp_peak_ma = failed"
+end
+let reg_off_v = vdd_end_v - regn_end_v
+if reached_end and length(reg_off_v) = 1
+  echo "reg_off_v = $&reg_off_v"
+else
+  echo "reg_off_v = failed"
 end
 .endc
 .end
