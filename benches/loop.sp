@@ -29,9 +29,9 @@ Iprobe 0 gate_t dc 0 ac {iac}
 * The arming flag is a latch that the operating point could settle either way, so the
 * solution is steered into the armed, released state with GATE part way up, and the result
 * is checked below. With ARM and ARMB alone the 5 and 20 mA points came out disarmed at tt,
-* with the rail at 16.7 V.
+* with the rail at 16.7 V, and with GATE at 0.8 V so did 0.5 and 1 A at weak_cold.
 .nodeset v(xtrig.xdriver.arm)=1.7 v(xtrig.xdriver.armb)=0 v(vdd)=1.7 v(vddt)=1.7
-+ v(xtrig.rc)=1.7 v(xtrig.trig)=0 v(gate_t)=0.8 v(gate_a)=0.8
++ v(xtrig.rc)=1.7 v(xtrig.trig)=0 v(gate_t)=1.2 v(gate_a)=1.2
 
 .options method=gear reltol=1e-4
 .control
