@@ -20,13 +20,18 @@ network, a TLP line or a supply ramp) feeds it, and the array takes its channel 
 I_array is the array's own DC surface over gate and drain voltage, so the model needs no I-V law of its
 own. The gate follows the rail through C_F and the array's gate-drain capacitance with the ratio k. Once the
 trigger has fired, the driver pulls the gate to the rail with a time constant tau_drive, starting one delay
-after the fire. Otherwise the regulator moves the gate at its slew, up above V_reg and down below it, over a
-band of the regulator's own slope.
+after the fire. The fire also arms the regulator, as TRIG sets the arming flag in the driver. After the
+latch has let go, the armed regulator moves the gate at its slew, up above V_reg and down below it, over a
+band of the regulator's own slope. The flag clears once the rail is below V_reg with the gate under 0.3 V,
+a fixed level that we take for the flag's gate-low detector, well under the array's threshold. Disarmed,
+the gate is pulled down at the same slew whatever the rail, so before any event a supply above V_reg
+draws nothing.
 
 The RC node follows the rail through the timer's tau. The trigger fires when the rail stands above the RC
 node by the lag that a ramp to 1.32 V at the threshold rate leaves at its end,
 S tau (1 - exp(-1.32 V / (S tau))). Since that lag rises with S, every faster ramp fires and every slower
-one does not. While the rail is above V_rel, M_FB holds the RC node at ground. Below V_rel the node charges
+one does not. While the rail is above both V_rel and V_reg, M_FB holds the RC node at ground, because
+below V_reg the regulator's reset holds M_FB off. Below the higher of the two the node charges
 again, and the latch lets go when the node is back above INV1's trip. We take that trip as a fixed share
 of the rail, the share at which a ramp at the threshold rate fires at 1.32 V.
 
@@ -39,7 +44,7 @@ Parameters and block runs
 
 Each parameter comes from one block run at the corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The
 values are those of ``signoff sim signoff/jalon_clamp.toml model --corner tt`` on commit 632393b, on the
-extracted leaves.
+extracted leaves of revision 2, whose hold sweep still read V_reg on the way back up.
 
 .. list-table::
    :header-rows: 1
@@ -70,11 +75,11 @@ extracted leaves.
      - delay_ps, drive_ps
      - 453 ps, 131 ps
    * - V_rel, gate slew
-     - hold sweep, rail from 2.2 V down at 30 mV/us through 0.1 Ohm; HOLD through half the rail, and the gate's fall over the next 500 ns
+     - hold sweep, rail from 2.2 V down to 1.2 V at 30 mV/us through 0.1 Ohm; HOLD through half the rail (the latch's release by M_FB or by the reset, whichever comes first), and the gate's fall over the next 500 ns
      - v_rel_v, gate_fall_v_per_us
      - 1.678 V, 0.82 V/us
    * - V_reg, its slope
-     - the same sweep back up, where the clamp's current passes 1 mA and 10 mA
+     - the same sweep after the release, where the clamp's current falls through 10 mA and 1 mA; the flag clears at the bottom of the sweep, so the regulator acts only on the way down
      - v_reg_v, reg_slope_mv
      - 1.718 V, 2.9 mV
    * - I_leak
@@ -86,8 +91,11 @@ extracted leaves.
      - r_on_ohm, v0_v
      - 0.420 Ohm, 1.417 V
 
-The hold sweep runs at twice the hold bench's 15 mV/us to save CPU. At tt it reads V_rel 4 mV lower
-(1.678 against 1.682 V) and V_reg 10 mV higher (1.718 against 1.708 V) than the hold bench. The latch
+The hold sweep runs at twice the hold bench's 15 mV/us to save CPU. On the first cut of revision 3 (schematic,
+tt, ``signoff sim signoff/jalon_clamp.toml model --corner tt --schematic``) it reads V_rel 1.829 V against
+the hold bench's 1.796 V, and V_reg 1.792 V against 1.797 V. The model then puts the 2 kV peak at 2.022 V
+against the transistors' 2.068 V (2.2 %), and the threshold at 35.9 V/us. These figures will move while
+the driver is sized. The latch
 releases the gate during the low TLP pulses, so those points are not on the latched I-V. The surface
 is checked against every TLP point at the point's own gate voltage instead (tlp_surface_err_pct,
 0.08 % at tt). The knee (knee_v, 0.72 V at tt) is the rail voltage where the array with its gate
@@ -139,7 +147,7 @@ the top of the supply range.
 Limits of the model
 -------------------
 
-After release the model's gate moves at one slew, taken from the hold sweep with the rail 40 mV under
-V_reg. In an HBM tail the rail sits further below V_reg and the transistors' gate falls about three
+After release the model's gate moves at one slew, taken from the hold sweep over the 500 ns after the
+release. In an HBM tail the rail sits further below V_reg and the transistors' gate falls about three
 times faster, so the model's tail is only rough. The array surface is static, so the model has no
 self-heating and no drain-induced turn-on beyond what the DC models give.

@@ -204,20 +204,18 @@ end
 """
 
 
-# hold sweep: fast edge to 2.2 V, held 1 us, down to 1.2 V and up to 2.05 V at 30 mV/us
+# hold sweep: fast edge to 2.2 V, held 1 us, then down to 1.2 V at 30 mV/us
 HOLD_TOP_V = 2.2
 HOLD_LOW_V = 1.2
-HOLD_UP_V = 2.05
 HOLD_RATE_V_PER_S = 30e3
 
 
 def hold_deck():
     down_end = 1e-6 + (HOLD_TOP_V - HOLD_LOW_V) / HOLD_RATE_V_PER_S
-    stop = down_end + (HOLD_UP_V - HOLD_LOW_V) / HOLD_RATE_V_PER_S
+    stop = down_end
     return f"""
-* supply: fast edge to {HOLD_TOP_V:g} V, held, down to {HOLD_LOW_V:g} V and back up to {HOLD_UP_V:g} V
-* at 30 mV/us, through 0.1 Ohm
-Vsup sup 0 pwl(0 0 5n {HOLD_TOP_V:g} 1u {HOLD_TOP_V:g} {down_end:.6g} {HOLD_LOW_V:g} {stop:.6g} {HOLD_UP_V:g})
+* supply: fast edge to {HOLD_TOP_V:g} V, held, then down to {HOLD_LOW_V:g} V at 30 mV/us, through 0.1 Ohm
+Vsup sup 0 pwl(0 0 5n {HOLD_TOP_V:g} 1u {HOLD_TOP_V:g} {down_end:.6g} {HOLD_LOW_V:g})
 Rsup sup rail 0.1
 {RAIL}
 .options method=gear reltol=1e-4
@@ -235,10 +233,12 @@ meas tran set_margin max hold_margin from=0.5u to=1u
 meas tran rel_margin min hold_margin from=1u to={down_end:.6g}
 set v_rel = failed
 set gate_fall = failed
+let rel_found = 0
 if reached_end and set_margin gt 0 and rel_margin lt 0
   meas tran rel_cross find v(vdd) when hold_margin=0 fall=1 td=1u
   meas tran rel_time when hold_margin=0 fall=1 td=1u
   set v_rel = "$&rel_cross"
+  let rel_found = 1
   let after = rel_time + 500n
   meas tran gate_rel find v(xdut.gate) at=rel_time
   meas tran gate_after find v(xdut.gate) at=$&after
@@ -257,15 +257,20 @@ if reached_end and rail_min_down lt 1.8
   set i_1v8 = "$&i18"
 end
 
-* regulator on the way up, where the clamp's current rises through 1 mA and 10 mA
-meas tran isense_up_max max isense from={down_end:.6g} to={stop:.6g}
+* regulator after the release, where the clamp's current falls through 10 mA and 1 mA
+* The flag clears at the bottom of the sweep, so the regulator acts only on the way down.
 set v_reg = failed
 set v_reg10 = failed
-if reached_end and isense_up_max gt 10m
-  meas tran reg1 find v(vdd) when isense=1m rise=1 td={down_end:.6g}
-  meas tran reg10 find v(vdd) when isense=10m rise=1 td={down_end:.6g}
-  set v_reg = "$&reg1"
-  set v_reg10 = "$&reg10"
+if rel_found
+  set rel_td = "$&rel_time"
+  meas tran isense_rel_max max isense from=$rel_td to={stop:.6g}
+  meas tran isense_rel_min min isense from=$rel_td to={stop:.6g}
+  if isense_rel_max gt 10m and isense_rel_min lt 1m
+    meas tran reg1 find v(vdd) when isense=1m fall=last td=$rel_td
+    meas tran reg10 find v(vdd) when isense=10m fall=last td=$rel_td
+    set v_reg = "$&reg1"
+    set v_reg10 = "$&reg10"
+  end
 end
 
 echo "v_rel = $v_rel"

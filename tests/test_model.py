@@ -6,13 +6,20 @@ import pytest
 from jalon import blockruns
 from jalon.blockruns import BlockRunError
 from jalon.clamp import ArraySurface, ClampModel, simulate, trigger_lag_v
-from jalon.rail import HBM_C_F, HBM_L_H, HBM_R_OHM, HbmNetwork, into_short, rise_s, supply_ramp
+from jalon.rail import HBM_C_F, HBM_L_H, HBM_R_OHM, HbmNetwork, PwlSource, into_short, rise_s, supply_ramp
 
 
 def resistor_surface(r_ohm):
     gate = np.linspace(0.0, 4.0, 41)
     drain = np.linspace(0.1, 4.1, 41)
     return ArraySurface(gate, drain, np.tile(drain[:, None] / r_ohm, (1, gate.size)))
+
+
+def square_law_surface(scale_a=2.0, threshold_v=0.5):
+    gate = np.linspace(0.0, 4.0, 81)
+    drain = np.linspace(0.1, 4.1, 41)
+    current = scale_a * np.clip(gate - threshold_v, 0.0, None) ** 2
+    return ArraySurface(gate, drain, np.tile(current[None, :], (drain.size, 1)))
 
 
 def plain_model(surface, **changes):
@@ -56,6 +63,47 @@ def test_trigger_fires_only_above_its_threshold():
     fast = simulate(model, supply_ramp(1.32, 1.32 / (1.1 * threshold)), 1.32 / threshold + 200e-9)
     slow = simulate(model, supply_ramp(1.32, 1.32 / (0.9 * threshold)), 1.32 / threshold + 200e-9)
     assert fast.fired_s and not slow.fired_s
+
+
+# A 0.4 A pulse through 50 Ohm fires the trigger; the held supply after it lies above V_reg.
+PULSE_TIMES_S = [0.0, 10e-9, 110e-9, 120e-9]
+PULSE_VOLTS = [0.0, 20.0, 20.0]
+
+
+def test_supply_above_v_reg_without_event_draws_nothing():
+    # a slow rise to 1.9 V, far below the threshold rate, and V_reg at 1.7 V
+    model = plain_model(square_law_surface(), v_rel_v=1.5, c_clamp_pf=10.0)
+    trace = simulate(model, supply_ramp(1.9, 2e-6, r_ohm=50.0), 10e-6)
+    assert not trace.fired_s
+    assert not trace.armed.any()
+    assert trace.gate_v.max() < 1e-3
+    assert trace.rail_v[-1] == pytest.approx(1.9, abs=1e-3)
+
+
+def test_regulates_at_v_reg_after_an_event():
+    model = plain_model(square_law_surface(), v_rel_v=1.5, c_clamp_pf=10.0)
+    source = PwlSource(PULSE_TIMES_S + [1e-3], PULSE_VOLTS + [1.9, 1.9], 50.0)
+    trace = simulate(model, source, 5e-6)
+    assert len(trace.fired_s) == 1
+    assert trace.armed[-1] and not trace.latched[-1]
+    assert trace.rail_v[-1] == pytest.approx(model.v_reg_v, abs=0.02)
+
+
+def test_disarms_below_v_reg_and_stays_off():
+    # the pulse, the supply at 0 V for 3 us, then a slow rise to 1.9 V
+    model = plain_model(square_law_surface(), v_rel_v=1.5, c_clamp_pf=10.0)
+    source = PwlSource(PULSE_TIMES_S + [3e-6, 5e-6, 1e-3], PULSE_VOLTS + [0.0, 0.0, 1.9, 1.9], 50.0)
+    trace = simulate(model, source, 12e-6)
+    assert len(trace.fired_s) == 1
+    assert not trace.armed[trace.time_s > 3e-6].any()
+    assert trace.gate_v[trace.time_s > 5e-6].max() < 1e-3
+    assert trace.rail_v[-1] == pytest.approx(1.9, abs=1e-3)
+
+
+def test_release_at_the_higher_of_v_rel_and_v_reg():
+    surface = resistor_surface(1.0)
+    assert plain_model(surface, v_rel_v=1.5, v_reg_v=1.7).release_v == 1.7
+    assert plain_model(surface, v_rel_v=1.8, v_reg_v=1.7).release_v == 1.8
 
 
 def test_trigger_lag():
