@@ -11,7 +11,7 @@ Cload rail 0 20p
 Vsense rail vdd 0
 Xdut vdd 0 jalon_clamp
 
-* Fine steps on the ramps, coarse ones where the supply is flat.
+* 20 ns steps at most, since the supply moves no faster than 1.32 V/us
 .options method=gear reltol=1e-4
 .tran 2n 14u 0 20n
 .control
