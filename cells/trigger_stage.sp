@@ -1,5 +1,5 @@
 * first stage and latch of the trigger
-.subckt trigger_stage VDD RC TRIG VSS RST
+.subckt trigger_stage VDD RC TRIG VSS RSTN
 
 * INV1
 * PMOS about 3 mA at V_SG = 2 V, so TRIG rises within the first nanosecond of an event
@@ -24,12 +24,13 @@ XRF2 FBG VSS VSS rhigh w=0.5u l=242u
 
 * M_FB
 * sets V_rel against R_T; the top leg of the divider centres V_rel over the corners
-XMFB RC FBG VSS VSS sg13_hv_nmos w=4.2u l=1.5u
+XMFB RC FBG FBS VSS sg13_hv_nmos w=4.2u l=1.5u
 
-* reset
-* The regulator holds M_FB off through it while the rail is below V_reg. At 1u/1u it holds
-* FBG at 0.1 V or less with HOLD anywhere from 1 V to 3.3 V at every corner, and when off its
-* leakage moves FBG by 5 uV at strong_hot.
-XMR FBG RST VSS VSS sg13_hv_nmos w=1u l=1u
+* latch enable
+* The regulator turns it off while the rail is below V_reg, so M_FB lets RC go. It switches
+* M_FB's source rather than its gate, because FBG then follows HOLD from the event's start and
+* M_FB holds RC as soon as the enable rises; FBG alone needs 5 to 9 ns through the divider.
+* Its 4u/0.5u is wide enough that M_FB's release level moves by a few millivolts.
+XMLE FBS RSTN VSS VSS sg13_hv_nmos w=4u l=0.5u
 
 .ends trigger_stage
