@@ -17,7 +17,7 @@ Xdut vdd 0 jalon_clamp
 Vsup_fb sup_fb 0 pwl(0 0 5n 2.5 1u 2.5 101u 1.0)
 Rsup_fb sup_fb fbvdd 0.1
 Xfb_timer fbvdd fbrc 0 rc_timer
-Xfb_stage fbvdd fbrc fbtrig 0 fbvdd trigger_stage
+Xfb_stage fbvdd fbrc fbtrig 0 fbvdd fbvdd trigger_stage
 XCfb_rc fbrc 0 cparasitic c=5f
 XCfb_trig fbtrig 0 cparasitic c=5f
 
@@ -25,8 +25,8 @@ XCfb_trig fbtrig 0 cparasitic c=5f
 * Its supply is set to the release level found by the sweep before the DC run.
 Vprobe pvdd 0 1.6
 Vprc prc 0 0
-Xprobe pvdd prc ptrig 0 pvdd trigger_stage
-Xprobe_load pvdd ptrig pgate 0 prst driver
+Xprobe pvdd prc ptrig 0 pvdd pvdd trigger_stage
+Xprobe_load pvdd ptrig pgate 0 prst parmb driver
 
 .options method=gear reltol=1e-4
 .control

@@ -1,5 +1,5 @@
 * tapered driver of the clamp gate, with the tail regulator and its arming flag
-.subckt driver VDD TRIG GATE VSS RSTN
+.subckt driver VDD TRIG GATE VSS RSTN ARMB
 * MOS junction areas come from the kit's wrapper, which computes as, ad, ps and pd from
 * w, ng, z1 and z2 when as is 0.
 
@@ -30,7 +30,7 @@ XCS2 SENSE VSS cap_cmim w=35u l=35u
 * gain stage, enabled by the flag
 XRL1 VDD REGP VSS rppd w=0.5u l=39u b=3
 XRL2 REGP REGN VSS rppd w=0.5u l=30u b=3
-XMS REGN SENSE FOOT VSS sg13_hv_nmos w=3.6u l=4u
+XMS REGN SENSE FOOT VSS sg13_hv_nmos w=3.9u l=4u
 XMEN FOOT ARM VSS VSS sg13_hv_nmos w=2u l=0.5u
 XMENT FOOT TRIG VSS VSS sg13_hv_nmos w=2u l=0.5u
 

@@ -1,5 +1,5 @@
 * first stage and latch of the trigger
-.subckt trigger_stage VDD RC TRIG VSS RSTN
+.subckt trigger_stage VDD RC TRIG VSS RSTN ARMB
 
 * INV1
 * PMOS about 3 mA at V_SG = 2 V, so TRIG rises within the first nanosecond of an event
@@ -32,5 +32,9 @@ XMFB RC FBG FBS VSS sg13_hv_nmos w=4.2u l=1.5u
 * M_FB holds RC as soon as the enable rises; FBG alone needs 5 to 9 ns through the divider.
 * Its 4u/0.5u is wide enough that M_FB's release level moves by a few millivolts.
 XMLE FBS RSTN VSS VSS sg13_hv_nmos w=4u l=0.5u
+
+* RC pull-up while armed and reset
+XMPU1 PU ARMB VDD VDD sg13_hv_pmos w=1u l=0.5u
+XMPU2 RC RSTN PU VDD sg13_hv_pmos w=1u l=0.5u
 
 .ends trigger_stage
