@@ -30,10 +30,13 @@ XMFB RC FBG FBS VSS sg13_hv_nmos w=4.2u l=1.5u
 * The regulator turns it off while the rail is below V_reg, so M_FB lets RC go. It switches
 * M_FB's source rather than its gate, because FBG then follows HOLD from the event's start and
 * M_FB holds RC as soon as the enable rises; FBG alone needs 5 to 9 ns through the divider.
-* Its 4u/0.5u is wide enough that M_FB's release level moves by a few millivolts.
+* At 4u/0.5u it raises M_FB's own release level by about 45 mV.
 XMLE FBS RSTN VSS VSS sg13_hv_nmos w=4u l=0.5u
 
-* RC pull-up while armed and reset
+* RC pull-up while armed and the latch is disabled
+* Helps R_T lift RC once the rail falls below V_reg, so TRIG falls within 50 ns of the step
+* instead of after a slow creep of RC. ARMB keeps it off on a powered rail without an event,
+* where it would fight the timer at an event's first nanoseconds.
 XMPU1 PU ARMB VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMPU2 RC RSTN PU VDD sg13_hv_pmos w=1u l=0.5u
 
