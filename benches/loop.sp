@@ -29,14 +29,18 @@ Iprobe 0 gate_t dc 0 ac {iac}
 * The arming flag is a latch that the operating point could settle either way, so the
 * solution is steered into the armed, released state with GATE part way up, and the result
 * is checked below. With ARM and ARMB alone the 5 and 20 mA points came out disarmed at tt,
-* with the rail at 16.7 V, and with GATE at 0.8 V so did 0.5 and 1 A at weak_cold.
-.nodeset v(xtrig.xdriver.arm)=1.7 v(xtrig.xdriver.armb)=0 v(vdd)=1.7 v(vddt)=1.7
-+ v(xtrig.rc)=1.7 v(xtrig.trig)=0 v(gate_t)=1.2 v(gate_a)=1.2
+* with the rail at 16.7 V, and with GATE at 0.8 V so did 0.5 and 1 A at weak_cold. The rail's
+* guess is tried at 1.7, 1.9 and 1.5 V in turn, because at weak_cold only a guess near its
+* V_reg of about 1.9 V lands on the armed state.
+.param vguess=1.7
+.nodeset v(xtrig.xdriver.arm)={vguess} v(xtrig.armb)=0 v(vdd)={vguess} v(vddt)={vguess}
++ v(xtrig.rc)={vguess} v(xtrig.trig)=0 v(gate_t)=1.2 v(gate_a)=1.2
 
 .options method=gear reltol=1e-4
 .control
 * tail currents, their names, and the results, one entry a level
 compose currents values 5m 20m 0.5 1
+compose guesses values 1.7 1.9 1.5
 let pm_values = vector(4)
 let fc_values = vector(4)
 let pm_found = vector(4)*0
@@ -56,9 +60,22 @@ foreach level 5ma 20ma 500ma 1a
   alterparam vac=1
   alterparam iac=0
   alterparam istep=0
-  reset
   let op_ok = 0
-  op
+  let guess_idx = 0
+  let armed = 0
+  while (guess_idx lt 3) and (armed = 0)
+    let vguess_now = guesses[guess_idx]
+    set vguess_set = "$&vguess_now"
+    alterparam vguess = $vguess_set
+    reset
+    op
+    if length(v(vdd)) = 1
+      if (v(xtrig.xdriver.arm) ge 0.8*v(vdd)) and (v(xtrig.armb) le 0.2*v(vdd))
+        let armed = 1
+      end
+    end
+    let guess_idx = guess_idx + 1
+  end
   if length(v(vdd)) = 1
     let rail = v(vdd)
     let rc = v(xtrig.rc)
@@ -66,7 +83,7 @@ foreach level 5ma 20ma 500ma 1a
     let gate = v(gate_t)
     let iarray_ma = i(vsense)*1e3
     let arm = v(xtrig.xdriver.arm)
-    let armb = v(xtrig.xdriver.armb)
+    let armb = v(xtrig.armb)
     echo "rail_{$level}_v = $&rail"
     echo "rc_{$level}_v = $&rc"
     echo "trig_{$level}_v = $&trig"
