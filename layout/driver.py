@@ -10,13 +10,14 @@ MP3 = (400.0, 0.45, 20)
 MN3 = (200.0, 0.45, 20)
 MP4 = (2000.0, 0.45, 100)
 MP4_PARTS = 2
-MS = (2.0, 4.0, 1)
+MS = (4.4, 4.0, 1)
 MEN = (2.0, 0.5, 1)
+MENT = (2.0, 0.5, 1)
 MR = (2.0, 1.0, 1)
-MRN = (8.0, 1.0, 1)
+MRN = (4.0, 0.5, 1)
 MOFF = (20.0, 0.5, 2)
-MPR1 = (1.0, 0.5, 1)
-MNR1 = (1.0, 0.5, 1)
+MPR1 = (0.5, 8.0, 1)
+MNR1 = (4.0, 0.5, 1)
 MPR2 = (1.0, 0.5, 1)
 MNR2 = (1.0, 0.5, 1)
 MPA = (1.0, 0.5, 1)
@@ -24,6 +25,7 @@ MNA = (1.0, 0.5, 1)
 MPB = (0.5, 4.0, 1)
 MNB = (1.0, 0.5, 1)
 MSET = (2.0, 0.5, 1)
+MSETP = (1.0, 0.5, 1)
 MC1 = (1.0, 0.5, 1)
 MC2 = (1.0, 0.5, 1)
 MPG = (0.5, 8.0, 1)
@@ -34,9 +36,9 @@ RS_BENDS = 5
 RS1_UNITS = 4
 RS2_UNITS = 6
 RL_W = 0.5
-RL1_L = 39.0         # each of eight stripes, b = 7
+RL1_L = 39.0         # each of four stripes, b = 3
 RL2_L = 30.0
-RL_BENDS = 7
+RL_BENDS = 3
 CS1 = 44.5
 CS2 = 35.0
 RTRIG_W = 0.5
@@ -44,6 +46,7 @@ RTRIG_L = 24.0
 RTRIG_PARTS = 2
 CF = 55.0
 CARMB = 8.0
+CRSTB = 3.0
 
 # floor plan, um
 NMOS_Y = 2.6
@@ -55,7 +58,7 @@ BAND_GAP = 0.5
 # Band rows from the bottom up; nets in one row must not overlap along x.
 BAND = [
     (("SENSE",), 0.4), (("VSS",), 2.0), (("REGN",), 0.4), (("ARM",), 0.4), (("ARMB",), 0.4),
-    (("RSTB",), 0.4), (("GLOW",), 0.4), (("TRIG", "RST"), 0.4), (("REGP",), 0.4), (("DRV",), 0.4),
+    (("RSTB",), 0.4), (("GLOW",), 0.4), (("TRIG", "RST"), 0.4), (("FOOT", "CLR", "REGP"), 0.4), (("DRV",), 0.4),
     (("GATE",), 2.0), (("VDD",), 2.0),
 ]
 
@@ -64,13 +67,14 @@ BAND = [
 NMOS_TIER_Y = (NMOS_Y, 9.0)
 SMALL_NMOS = {
     # name: (tier, x)
-    "MEN": (0, 31.0), "MS": (0, 33.0), "MSET": (0, 39.5), "MNG": (0, 42.5), "MNA": (0, 45.5),
-    "MNB": (0, 48.5), "MC2": (0, 51.5), "MC1": (0, 53.5), "MNR1": (1, 61.5), "MNR2": (1, 65.0),
+    "MENT": (0, 31.0), "MEN": (0, 33.0), "MS": (0, 35.0), "MSET": (0, 41.0), "MNG": (0, 43.5),
+    "MNA": (0, 46.0), "MNB": (0, 48.5), "MC2": (0, 51.0), "MC1": (0, 53.5), "MNR1": (1, 61.5),
+    "MNR2": (1, 65.0),
 }
-PMOS_TIER_Y = (30.4, 34.6, 37.2)
+PMOS_TIER_Y = (30.4, 34.6, 37.2, 39.8)
 SMALL_PMOS = {
-    "MPA": (0, 106.6), "MPR1": (0, 109.4), "MPR2": (0, 112.2), "MR": (0, 115.0),
-    "MPG": (1, 108.3), "MPB": (2, 110.0),
+    "MPA": (0, 106.6), "MPR2": (0, 109.4), "MR": (0, 112.2), "MSETP": (0, 115.0),
+    "MPG": (1, 108.3), "MPB": (2, 110.0), "MPR1": (3, 108.3),
 }
 SMALL_X1 = 57.0      # right end of the small NMOS block
 RIGHT = 118.6        # right edge of the PMOS well
@@ -91,21 +95,21 @@ RL_ENDS = [101.55, 103.05, 103.05, 105.3]
 CS1_AT = (0.6, -47.0)
 CS1_EXITS = (24.05, 31.55, -0.9)     # top plate, bottom plate, landing y
 SENSE_ISLAND_X = 27.0
-TRACK_REACH = {"SENSE": [SENSE_ISLAND_X + 0.31]}     # x that a track must reach besides its risers
 CF_AT = (58.5, -3.0)
-CARMB_X = 39.0
+CARMB_X = 38.0
+CRSTB_X = 48.5
+TRACK_REACH = {"SENSE": [SENSE_ISLAND_X + 0.31], "RSTB": [CRSTB_X + 0.5, CRSTB_X + CRSTB - 0.5]}     # x that a track must reach besides its risers
 
 # NMOS (mos, net of gate, source, drain)
 NETS = {
-    "MS": ("SENSE", "FOOT", "REGN"), "MEN": ("ARM", "VSS", "FOOT"), "MRN": ("REGN", "VSS", "GATE"),
+    "MS": ("SENSE", "FOOT", "REGN"), "MEN": ("ARM", "VSS", "FOOT"), "MENT": ("TRIG", "VSS", "FOOT"), "MRN": ("REGN", "VSS", "GATE"),
     "MNR1": ("REGN", "VSS", "RSTB"), "MNR2": ("RSTB", "VSS", "RST"), "MNA": ("ARM", "VSS", "ARMB"),
-    "MNB": ("ARMB", "VSS", "ARM"), "MSET": ("TRIG", "VSS", "ARMB"), "MC1": ("REGN", "CLR", "ARM"),
+    "MNB": ("ARMB", "VSS", "ARM"), "MSET": ("TRIG", "VSS", "ARMB"), "MSETP": ("DRV", "VDD", "ARM"), "MC1": ("REGN", "CLR", "ARM"),
     "MC2": ("GLOW", "VSS", "CLR"), "MNG": ("GATE", "VSS", "GLOW"),
     "MR": ("REGP", "VDD", "GATE"), "MPR1": ("REGN", "VDD", "RSTB"), "MPR2": ("RSTB", "VDD", "RST"),
     "MPA": ("ARM", "VDD", "ARMB"), "MPB": ("ARMB", "VDD", "ARM"), "MPG": ("GATE", "VDD", "GLOW"),
 }
-LOCAL_NETS = ("FOOT", "CLR")
-SOURCES_UP = ("MPG", "MPB")     # to the upper well tie rather than down to the band
+SOURCES_UP = ("MPG", "MPB", "MPR1")     # to the upper well tie rather than down to the band
 
 
 def band():
@@ -214,11 +218,6 @@ def draw(path):
                  max(mos.top for mos in tier) + 0.6)
     ptap = drawing.tap("ptap1", 0.0, 0.0, SMALL_X1 + 1.5, 1.0)
 
-    # FOOT and CLR joined on Metal2 between neighbours
-    for left, right in (("MEN", "MS"), ("MC2", "MC1")):
-        drain, source = small[left].drain[0], small[right].source[0]
-        drawing.rect("Metal2", drain[0], drain[1], source[2], source[3])
-
     # PMOS row in one well, tied above and below, small PMOS in tiers at its right end
     mp3 = Mos(drawing, "pmosHV", *MP3, 2.0, PMOS_Y)
     w4, l4, ng4 = MP4
@@ -285,10 +284,9 @@ def draw(path):
         centre = mos.x + mos.width / 2
         if name in SOURCES_UP:
             risers.place(source, mos.source[0], mos.stripe(0), tie=ntap_high)
-        elif source not in LOCAL_NETS:
+        else:
             risers.place(source, mos.source[0], mos.stripe(0))
-        if drain not in LOCAL_NETS:
-            risers.place(drain, mos.drain[0], mos.stripe(1))
+        risers.place(drain, mos.drain[0], mos.stripe(1))
         risers.place(gate, mos.gate, centre)
 
     for net, landing, x, tie in risers.placed:
@@ -322,13 +320,19 @@ def draw(path):
     drawing.rect("TopMetal1", island[0], island[1], cf_x + 2.0, island[3])
     drawing.vias_top(island)
 
-    # C_ARMB: ARMB up to the bottom plate, the top plate joined to C_F's VDD island on TopMetal1
-    armb = boxes["ARMB"]
-    carmb_y = armb[1] - 1.0
+    # C_ARMB and C_RSTB: the track up to the bottom plate, the top plate joined to C_F's VDD island
+    # on TopMetal1. C_ARMB's plate is widened up to the VDD strip, because a gap between them
+    # would be a TopMetal1 notch.
+    armb, rstb = boxes["ARMB"], boxes["RSTB"]
+    carmb_y = armb[1] - 0.7
     drawing.place(drawing.device("cmim", w=f"{CARMB:g}u", l=f"{CARMB:g}u"), CARMB_X, carmb_y)
     drawing.vias(4, max(armb[0], CARMB_X + 0.5), armb[1], min(armb[2], CARMB_X + CARMB - 0.5), armb[3])
-    drawing.rect("TopMetal1", CARMB_X + CARMB - 2.5, carmb_y + 2.0, CARMB_X + CARMB - 0.22, island[3])
-    drawing.rect("TopMetal1", CARMB_X + CARMB - 2.5, island[1], island[0] + 1.0, island[3])
+    drawing.rect("TopMetal1", CARMB_X + 0.22, carmb_y + 2.0, CARMB_X + CARMB - 0.22, island[3])
+    crstb_y = rstb[1] - 0.5
+    drawing.place(drawing.device("cmim", w=f"{CRSTB:g}u", l=f"{CRSTB:g}u"), CRSTB_X, crstb_y)
+    drawing.vias(4, CRSTB_X + 0.5, rstb[1], CRSTB_X + CRSTB - 0.5, rstb[3])
+    drawing.rect("TopMetal1", CRSTB_X + 0.22, crstb_y + 1.0, CRSTB_X + CRSTB - 0.22, island[3])
+    drawing.rect("TopMetal1", CARMB_X + 1.0, island[1], island[0] + 1.0, island[3])
 
     # CS2: VSS up to the bottom plate, SENSE onto the top plate through an island below it
     vss, sense = boxes["VSS"], boxes["SENSE"]
