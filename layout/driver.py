@@ -1,4 +1,4 @@
-"""driver: XRTRIG, INV2, INV3, the tail regulator with its divider, reset buffer and arming flag, and C_F (cells/driver.sp)."""
+"""driver: INV2, INV3, the tail regulator with its divider, the arming flag, the reset buffer and C_F."""
 import os
 import sys
 
@@ -43,47 +43,48 @@ CS1 = 44.5
 CS2 = 35.0
 RTRIG_W = 0.5
 RTRIG_L = 24.0
-RTRIG_PARTS = 2
+RTRIG_PARTS = 3
 CF = 55.0
 CARMB = 8.0
 CRSTB = 3.0
 
 # floor plan, um
 NMOS_Y = 2.6
-PMOS_Y = 29.6
+PMOS_Y = 17.0
 RISER_PITCH = 1.5
 RISER_SPACE = 0.25
-BAND_Y0 = 14.0
+BAND_Y0 = 1.6
 BAND_GAP = 0.5
-# Band rows from the bottom up; nets in one row must not overlap along x.
+# The band runs over the NMOS row, so the PMOS row sits just above the NMOS fingers. Rows are
+# listed from the bottom up, and nets that share a row must not overlap along x.
 BAND = [
     (("SENSE",), 0.4), (("VSS",), 2.0), (("REGN",), 0.4), (("ARM",), 0.4), (("ARMB",), 0.4),
-    (("RSTB",), 0.4), (("GLOW",), 0.4), (("TRIG", "RST"), 0.4), (("FOOT", "CLR", "REGP"), 0.4), (("DRV",), 0.4),
-    (("GATE",), 2.0), (("VDD",), 2.0),
+    (("RSTB",), 0.4), (("GLOW",), 0.4), (("TRIG", "RST"), 0.4), (("FOOT", "CLR", "REGP"), 0.4),
+    (("DRV",), 0.4), (("GATE",), 2.0), (("VDD",), 2.0),
 ]
 
-# small NMOS in two tiers between INV2 and the load resistors, small PMOS in three tiers at the
-# right end of the PMOS row
+# small NMOS in two tiers between INV2 and the load resistors, small PMOS in tiers at the right
+# end of the PMOS row
 NMOS_TIER_Y = (NMOS_Y, 9.0)
 SMALL_NMOS = {
     # name: (tier, x)
-    "MENT": (0, 31.0), "MEN": (0, 33.0), "MS": (0, 35.0), "MSET": (0, 41.0), "MNG": (0, 43.5),
-    "MNA": (0, 46.0), "MNB": (0, 48.5), "MC2": (0, 51.0), "MC1": (0, 53.5), "MNR1": (1, 61.5),
+    "MENT": (0, 33.0), "MEN": (0, 35.0), "MS": (0, 37.0), "MSET": (0, 43.0), "MNG": (0, 45.5),
+    "MNA": (0, 48.0), "MNB": (0, 50.5), "MC2": (0, 53.0), "MC1": (0, 55.5), "MNR1": (1, 61.5),
     "MNR2": (1, 65.0),
 }
-PMOS_TIER_Y = (30.4, 34.6, 37.2, 39.8)
+PMOS_TIER_Y = tuple(PMOS_Y + offset for offset in (0.8, 5.0, 7.6, 10.2))
 SMALL_PMOS = {
     "MPA": (0, 106.6), "MPR2": (0, 109.4), "MR": (0, 112.2), "MSETP": (0, 115.0),
     "MPG": (1, 108.3), "MPB": (2, 110.0), "MPR1": (3, 108.3),
 }
-SMALL_X1 = 57.0      # right end of the small NMOS block
+SMALL_X1 = 59.0      # right end of the small NMOS block
 RIGHT = 118.6        # right edge of the PMOS well
 
 MOFF_X = 20.0
 RTRIG_X = 25.0
-MRN_X = 28.5
+MRN_X = 30.0
 
-# The divider's rows lie below the MOS rows with their heads at the right, and RL1 and RL2 sit in
+# The divider's rows lie below the MOS rows with their heads at the right, and RL1 over RL2 sit in
 # the free end of the NMOS row. Risers coming up from below cross the band halfway between the
 # PMOS risers coming down (MP4's comb at 1.5 um), so each of their x values is on that grid.
 FIELD_X = 101.3
@@ -95,17 +96,19 @@ RL_ENDS = [101.55, 103.05, 103.05, 105.3]
 CS1_AT = (0.6, -47.0)
 CS1_EXITS = (24.05, 31.55, -0.9)     # top plate, bottom plate, landing y
 SENSE_ISLAND_X = 27.0
-CF_AT = (58.5, -3.0)
+CF_X = 58.5
 CARMB_X = 38.0
 CRSTB_X = 48.5
-TRACK_REACH = {"SENSE": [SENSE_ISLAND_X + 0.31], "RSTB": [CRSTB_X + 0.5, CRSTB_X + CRSTB - 0.5]}     # x that a track must reach besides its risers
+# x that a track must reach besides its risers: an island or a plate above it
+TRACK_REACH = {"SENSE": [SENSE_ISLAND_X + 0.31], "RSTB": [CRSTB_X + 0.5, CRSTB_X + CRSTB - 0.5]}
 
-# NMOS (mos, net of gate, source, drain)
+# gate, source and drain of each small device
 NETS = {
-    "MS": ("SENSE", "FOOT", "REGN"), "MEN": ("ARM", "VSS", "FOOT"), "MENT": ("TRIG", "VSS", "FOOT"), "MRN": ("REGN", "VSS", "GATE"),
-    "MNR1": ("REGN", "VSS", "RSTB"), "MNR2": ("RSTB", "VSS", "RST"), "MNA": ("ARM", "VSS", "ARMB"),
-    "MNB": ("ARMB", "VSS", "ARM"), "MSET": ("TRIG", "VSS", "ARMB"), "MSETP": ("DRV", "VDD", "ARM"), "MC1": ("REGN", "CLR", "ARM"),
-    "MC2": ("GLOW", "VSS", "CLR"), "MNG": ("GATE", "VSS", "GLOW"),
+    "MS": ("SENSE", "FOOT", "REGN"), "MEN": ("ARM", "VSS", "FOOT"), "MENT": ("TRIG", "VSS", "FOOT"),
+    "MRN": ("REGN", "VSS", "GATE"), "MNR1": ("REGN", "VSS", "RSTB"), "MNR2": ("RSTB", "VSS", "RST"),
+    "MNA": ("ARM", "VSS", "ARMB"), "MNB": ("ARMB", "VSS", "ARM"), "MSET": ("TRIG", "VSS", "ARMB"),
+    "MSETP": ("DRV", "VDD", "ARM"), "MC1": ("REGN", "CLR", "ARM"), "MC2": ("GLOW", "VSS", "CLR"),
+    "MNG": ("GATE", "VSS", "GLOW"),
     "MR": ("REGP", "VDD", "GATE"), "MPR1": ("REGN", "VDD", "RSTB"), "MPR2": ("RSTB", "VDD", "RST"),
     "MPA": ("ARM", "VDD", "ARMB"), "MPB": ("ARMB", "VDD", "ARM"), "MPG": ("GATE", "VDD", "GLOW"),
 }
@@ -185,15 +188,18 @@ class Risers:
         """A riser to the net's track, or with tie set straight to that tap's Metal2 landing."""
         steps = [round((prefer + sign * step * 0.05) * 200) / 200
                  for step in range(int(reach / 0.05) + 1) for sign in (1, -1)]
-        shared = sorted({rect[0] + WIRE / 2 for other, rect in self.metal3 if other == net}, key=lambda x: abs(x - prefer))
+        shared = sorted({rect[0] + WIRE / 2 for other, rect in self.metal3 if other == net},
+                        key=lambda x: abs(x - prefer))
         for x in [x for x in shared if abs(x - prefer) <= reach] + steps:
             if self.clear(net, landing, x, tie):
                 self.fixed(net, landing, x, tie)
                 return x
         box = self.span(net, landing, prefer, tie)
-        near = sorted({(round(rect[0], 2), round(rect[1], 2), round(rect[3], 2), other) for other, rect in self.metal3
+        near = sorted({(round(rect[0], 2), round(rect[1], 2), round(rect[3], 2), other)
+                       for other, rect in self.metal3
                        if abs(rect[0] - prefer) < reach and other != net and rect[1] < box[3] and box[1] < rect[3]})
-        near += [("metal2", other, rect) for other, rect in self.metal2 if other != net and self.near(landing, rect, 1.0)]
+        near += [("Metal2", other, rect) for other, rect in self.metal2
+                 if other != net and self.near(landing, rect, 1.0)]
         raise RuntimeError(f"no room for a {net} riser near x = {prefer}: {near}")
 
 
@@ -264,7 +270,7 @@ def draw(path):
         fixed += comb(part, ("DRV", "VDD", "GATE"), part.x + 0.8)
     fixed += [
         ("VSS", ptap, 19.5), ("VDD", ntap_low, 20.0), ("VDD", ntap_high, 20.0),
-        ("TRIG", rtrig.ends[0][0], rtrig.head_x(0)), ("VSS", rtrig.ends[0][1], rtrig.head_x(1)),
+        ("TRIG", rtrig.ends[0][0], rtrig.head_x(0)), ("VSS", rtrig.ends[0][1], rtrig.head_x(RTRIG_PARTS - 1)),
         ("VDD", rs1_vdd, rs1_vdd[0] + 0.2), ("SENSE", rs1_sense, rs1_sense[0] + 0.2),
         ("SENSE", rs2_sense, rs2_sense[0] + 0.2), ("VSS", rs2_vss, rs2_vss[0] + 0.2),
         ("VDD", rl1_vdd, rl1_vdd[0] + 0.2), ("REGP", rl1_regp, rl1_regp[0] + 0.2),
@@ -294,7 +300,8 @@ def draw(path):
             drawing.riser(landing, x, tracks[net], track_width=widths[net])
             continue
         if x - WIRE / 2 < landing[0] or x + WIRE / 2 > landing[2]:
-            drawing.rect("Metal2", min(x - WIRE / 2, landing[0]), landing[1], max(x + WIRE / 2, landing[2]), landing[3])
+            drawing.rect("Metal2", min(x - WIRE / 2, landing[0]), landing[1],
+                         max(x + WIRE / 2, landing[2]), landing[3])
         drawing.rect("Metal3", x - WIRE / 2, min(landing[1], tie[1]), x + WIRE / 2, max(landing[3], tie[3]))
         drawing.vias(2, x - WIRE / 2, landing[1], x + WIRE / 2, landing[3])
         drawing.vias(2, x - WIRE / 2, tie[1], x + WIRE / 2, tie[3])
@@ -310,7 +317,7 @@ def draw(path):
 
     # C_F: GATE up to the bottom plate where its track runs under it, VDD onto the top plate
     # through a Metal5 island left of the plate
-    cf_x, cf_y = CF_AT
+    cf_x, cf_y = CF_X, pmos_top + 2.1 - CF
     drawing.place(drawing.device("cmim", w=f"{CF:g}u", l=f"{CF:g}u"), cf_x, cf_y)
     gate, vdd = boxes["GATE"], boxes["VDD"]
     drawing.vias(4, max(gate[0], cf_x), gate[1], min(gate[2], cf_x + CF), gate[3])
