@@ -16,8 +16,8 @@ MENT = (2.0, 0.5, 1)
 MR = (2.0, 1.0, 1)
 MRN = (4.0, 0.5, 1)
 MOFF = (20.0, 0.5, 2)
-MPR1 = (0.5, 8.0, 1)
-MNR1 = (4.0, 0.5, 1)
+MPR1 = (0.5, 2.0, 1)
+MNR1 = (8.0, 0.5, 1)
 MPR2 = (1.0, 0.5, 1)
 MNR2 = (1.0, 0.5, 1)
 MPA = (1.0, 0.5, 1)
@@ -46,7 +46,6 @@ RTRIG_L = 24.0
 RTRIG_PARTS = 3
 CF = 55.0
 CARMB = 8.0
-CRSTB = 3.0
 
 # floor plan, um
 NMOS_Y = 2.6
@@ -69,7 +68,7 @@ NMOS_TIER_Y = (NMOS_Y, 9.0)
 SMALL_NMOS = {
     # name: (tier, x)
     "MENT": (0, 33.0), "MEN": (0, 35.0), "MS": (0, 37.0), "MSET": (0, 43.0), "MNG": (0, 45.5),
-    "MNA": (0, 48.0), "MNB": (0, 50.5), "MC2": (0, 53.0), "MC1": (0, 55.5), "MNR1": (1, 61.5),
+    "MNA": (0, 48.0), "MNB": (0, 50.5), "MC2": (0, 53.0), "MC1": (0, 55.5), "MNR1": (0, 58.5),
     "MNR2": (1, 65.0),
 }
 PMOS_TIER_Y = tuple(PMOS_Y + offset for offset in (0.8, 5.0, 7.6, 10.2))
@@ -77,7 +76,7 @@ SMALL_PMOS = {
     "MPA": (0, 106.6), "MPR2": (0, 109.4), "MR": (0, 112.2), "MSETP": (0, 115.0),
     "MPG": (1, 108.3), "MPB": (2, 110.0), "MPR1": (3, 108.3),
 }
-SMALL_X1 = 59.0      # right end of the small NMOS block
+SMALL_X1 = 60.2      # right end of the small NMOS block
 RIGHT = 118.6        # right edge of the PMOS well
 
 MOFF_X = 20.0
@@ -98,9 +97,8 @@ CS1_EXITS = (24.05, 31.55, -0.9)     # top plate, bottom plate, landing y
 SENSE_ISLAND_X = 27.0
 CF_X = 58.5
 CARMB_X = 38.0
-CRSTB_X = 48.5
-# x that a track must reach besides its risers: an island or a plate above it
-TRACK_REACH = {"SENSE": [SENSE_ISLAND_X + 0.31], "RSTB": [CRSTB_X + 0.5, CRSTB_X + CRSTB - 0.5]}
+# x that a track must reach besides its risers: an island above it
+TRACK_REACH = {"SENSE": [SENSE_ISLAND_X + 0.31]}
 
 # gate, source and drain of each small device
 NETS = {
@@ -159,9 +157,12 @@ class Risers:
         self.metal2.append((net, box))
 
     def span(self, net, landing, x, tie=None):
-        track_y, width = (self.tracks[net], self.widths[net]) if tie is None else ((tie[1] + tie[3]) / 2, WIRE)
-        land_y = (landing[1] + landing[3]) / 2
-        return (x - WIRE / 2, min(land_y, track_y) - width / 2, x + WIRE / 2, max(land_y, track_y) + width / 2)
+        """Metal3 of a riser: from its landing's far edge to its track's, or its tie's, far edge."""
+        if tie is None:
+            target = (self.tracks[net] - self.widths[net] / 2, self.tracks[net] + self.widths[net] / 2)
+        else:
+            target = (tie[1], tie[3])
+        return (x - WIRE / 2, min(landing[1], target[0]), x + WIRE / 2, max(landing[3], target[1]))
 
     @staticmethod
     def near(a, b, space):
@@ -222,7 +223,7 @@ def draw(path):
     tier = [small[name] for name, (level, _) in SMALL_NMOS.items() if level == 1]
     drawing.rect("ThickGateOx", tier[0].x - 0.6, NMOS_TIER_Y[1] - 1.0, tier[-1].x + tier[-1].width + 0.6,
                  max(mos.top for mos in tier) + 0.6)
-    ptap = drawing.tap("ptap1", 0.0, 0.0, SMALL_X1 + 1.5, 1.0)
+    ptap = drawing.tap("ptap1", 0.0, 0.0, SMALL_X1, 1.0)
 
     # PMOS row in one well, tied above and below, small PMOS in tiers at its right end
     mp3 = Mos(drawing, "pmosHV", *MP3, 2.0, PMOS_Y)
@@ -296,15 +297,16 @@ def draw(path):
         risers.place(gate, mos.gate, centre)
 
     for net, landing, x, tie in risers.placed:
-        if tie is None:
-            drawing.riser(landing, x, tracks[net], track_width=widths[net])
-            continue
         if x - WIRE / 2 < landing[0] or x + WIRE / 2 > landing[2]:
             drawing.rect("Metal2", min(x - WIRE / 2, landing[0]), landing[1],
                          max(x + WIRE / 2, landing[2]), landing[3])
-        drawing.rect("Metal3", x - WIRE / 2, min(landing[1], tie[1]), x + WIRE / 2, max(landing[3], tie[3]))
-        drawing.vias(2, x - WIRE / 2, landing[1], x + WIRE / 2, landing[3])
-        drawing.vias(2, x - WIRE / 2, tie[1], x + WIRE / 2, tie[3])
+        box = risers.span(net, landing, x, tie)
+        drawing.rect("Metal3", *box)
+        drawing.vias(2, box[0], landing[1], box[2], landing[3])
+        if tie is None:
+            drawing.vias(3, box[0], tracks[net] - widths[net] / 2, box[2], tracks[net] + widths[net] / 2)
+        else:
+            drawing.vias(2, box[0], tie[1], box[2], tie[3])
     boxes = {}
     for net, y in tracks.items():
         xs = [x for name, _, x, tie in risers.placed if name == net and tie is None] + TRACK_REACH.get(net, [])
@@ -327,18 +329,13 @@ def draw(path):
     drawing.rect("TopMetal1", island[0], island[1], cf_x + 2.0, island[3])
     drawing.vias_top(island)
 
-    # C_ARMB and C_RSTB: the track up to the bottom plate, the top plate joined to C_F's VDD island
-    # on TopMetal1. C_ARMB's plate is widened up to the VDD strip, because a gap between them
-    # would be a TopMetal1 notch.
-    armb, rstb = boxes["ARMB"], boxes["RSTB"]
+    # C_ARMB: ARMB up to the bottom plate, the top plate joined to C_F's VDD island on TopMetal1.
+    # The plate is widened up to the VDD strip, because a gap between them would be a TopMetal1 notch.
+    armb = boxes["ARMB"]
     carmb_y = armb[1] - 0.7
     drawing.place(drawing.device("cmim", w=f"{CARMB:g}u", l=f"{CARMB:g}u"), CARMB_X, carmb_y)
     drawing.vias(4, max(armb[0], CARMB_X + 0.5), armb[1], min(armb[2], CARMB_X + CARMB - 0.5), armb[3])
     drawing.rect("TopMetal1", CARMB_X + 0.22, carmb_y + 2.0, CARMB_X + CARMB - 0.22, island[3])
-    crstb_y = rstb[1] - 0.5
-    drawing.place(drawing.device("cmim", w=f"{CRSTB:g}u", l=f"{CRSTB:g}u"), CRSTB_X, crstb_y)
-    drawing.vias(4, CRSTB_X + 0.5, rstb[1], CRSTB_X + CRSTB - 0.5, rstb[3])
-    drawing.rect("TopMetal1", CRSTB_X + 0.22, crstb_y + 1.0, CRSTB_X + CRSTB - 0.22, island[3])
     drawing.rect("TopMetal1", CARMB_X + 1.0, island[1], island[0] + 1.0, island[3])
 
     # CS2: VSS up to the bottom plate, SENSE onto the top plate through an island below it
