@@ -1,7 +1,7 @@
 Tap ratio of the regulator's compensated divider, driver alone, small signal on VDD from 1 Hz to 100 MHz
 Vdd vdd 0 dc {vdd} ac 1
 Vtrig trig 0 0
-Xdut vdd trig gate 0 rst driver
+Xdut vdd trig gate 0 rstn armb driver
 Cgate gate 0 15p
 
 .options method=gear reltol=1e-4

@@ -10,7 +10,7 @@ MP3 = (400.0, 0.45, 20)
 MN3 = (200.0, 0.45, 20)
 MP4 = (2000.0, 0.45, 100)
 MP4_PARTS = 2
-MS = (4.4, 4.0, 1)
+MS = (3.9, 4.0, 1)
 MEN = (2.0, 0.5, 1)
 MENT = (2.0, 0.5, 1)
 MR = (2.0, 1.0, 1)
@@ -18,8 +18,6 @@ MRN = (4.0, 0.5, 1)
 MOFF = (20.0, 0.5, 2)
 MPR1 = (0.5, 2.0, 1)
 MNR1 = (8.0, 0.5, 1)
-MPR2 = (1.0, 0.5, 1)
-MNR2 = (1.0, 0.5, 1)
 MPA = (1.0, 0.5, 1)
 MNA = (1.0, 0.5, 1)
 MPB = (0.5, 4.0, 1)
@@ -58,22 +56,19 @@ BAND_GAP = 0.5
 # listed from the bottom up, and nets that share a row must not overlap along x.
 BAND = [
     (("SENSE",), 0.4), (("VSS",), 2.0), (("REGN",), 0.4), (("ARM",), 0.4), (("ARMB",), 0.4),
-    (("RSTB",), 0.4), (("GLOW",), 0.4), (("TRIG", "RST"), 0.4), (("FOOT", "CLR", "REGP"), 0.4),
+    (("RSTN",), 0.4), (("GLOW",), 0.4), (("TRIG",), 0.4), (("FOOT", "CLR", "REGP"), 0.4),
     (("DRV",), 0.4), (("GATE",), 2.0), (("VDD",), 2.0),
 ]
 
-# small NMOS in two tiers between INV2 and the load resistors, small PMOS in tiers at the right
-# end of the PMOS row
-NMOS_TIER_Y = (NMOS_Y, 9.0)
+# small NMOS in the row between INV2 and the load resistors, small PMOS in tiers at the right end
+# of the PMOS row
 SMALL_NMOS = {
-    # name: (tier, x)
-    "MENT": (0, 33.0), "MEN": (0, 35.0), "MS": (0, 37.0), "MSET": (0, 43.0), "MNG": (0, 45.5),
-    "MNA": (0, 48.0), "MNB": (0, 50.5), "MC2": (0, 53.0), "MC1": (0, 55.5), "MNR1": (0, 58.5),
-    "MNR2": (1, 65.0),
+    "MENT": 33.0, "MEN": 35.0, "MS": 37.0, "MSET": 43.0, "MNG": 45.5,
+    "MNA": 48.0, "MNB": 50.5, "MC2": 53.0, "MC1": 55.5, "MNR1": 58.5,
 }
 PMOS_TIER_Y = tuple(PMOS_Y + offset for offset in (0.8, 5.0, 7.6, 10.2))
 SMALL_PMOS = {
-    "MPA": (0, 106.6), "MPR2": (0, 109.4), "MR": (0, 112.2), "MSETP": (0, 115.0),
+    "MPA": (0, 106.6), "MR": (0, 112.2), "MSETP": (0, 115.0),
     "MPG": (1, 108.3), "MPB": (2, 110.0), "MPR1": (3, 108.3),
 }
 SMALL_X1 = 60.2      # right end of the small NMOS block
@@ -103,11 +98,11 @@ TRACK_REACH = {"SENSE": [SENSE_ISLAND_X + 0.31]}
 # gate, source and drain of each small device
 NETS = {
     "MS": ("SENSE", "FOOT", "REGN"), "MEN": ("ARM", "VSS", "FOOT"), "MENT": ("TRIG", "VSS", "FOOT"),
-    "MRN": ("REGN", "VSS", "GATE"), "MNR1": ("REGN", "VSS", "RSTB"), "MNR2": ("RSTB", "VSS", "RST"),
+    "MRN": ("REGN", "VSS", "GATE"), "MNR1": ("REGN", "VSS", "RSTN"),
     "MNA": ("ARM", "VSS", "ARMB"), "MNB": ("ARMB", "VSS", "ARM"), "MSET": ("TRIG", "VSS", "ARMB"),
     "MSETP": ("DRV", "VDD", "ARM"), "MC1": ("REGN", "CLR", "ARM"), "MC2": ("GLOW", "VSS", "CLR"),
     "MNG": ("GATE", "VSS", "GLOW"),
-    "MR": ("REGP", "VDD", "GATE"), "MPR1": ("REGN", "VDD", "RSTB"), "MPR2": ("RSTB", "VDD", "RST"),
+    "MR": ("REGP", "VDD", "GATE"), "MPR1": ("REGN", "VDD", "RSTN"),
     "MPA": ("ARM", "VDD", "ARMB"), "MPB": ("ARMB", "VDD", "ARM"), "MPG": ("GATE", "VDD", "GLOW"),
 }
 SOURCES_UP = ("MPG", "MPB", "MPR1")     # to the upper well tie rather than down to the band
@@ -215,14 +210,11 @@ def draw(path):
     rtrig = ResistorArray(drawing, "rppd", RTRIG_W, RTRIG_L / RTRIG_PARTS, [RTRIG_PARTS], RTRIG_X, NMOS_Y + 0.4)
     mrn = Mos(drawing, "nmosHV", *MRN, MRN_X, NMOS_Y)
 
-    # small NMOS in two tiers
+    # small NMOS
     small = {"MRN": mrn}
-    for name, (tier, x) in SMALL_NMOS.items():
-        small[name] = Mos(drawing, "nmosHV", *sizes[name], x, NMOS_TIER_Y[tier])
+    for name, x in SMALL_NMOS.items():
+        small[name] = Mos(drawing, "nmosHV", *sizes[name], x, NMOS_Y)
     drawing.rect("ThickGateOx", mrn.x - 0.6, NMOS_Y - 1.0, SMALL_X1, NMOS_Y + MN3[0] / MN3[2] + 0.6)
-    tier = [small[name] for name, (level, _) in SMALL_NMOS.items() if level == 1]
-    drawing.rect("ThickGateOx", tier[0].x - 0.6, NMOS_TIER_Y[1] - 1.0, tier[-1].x + tier[-1].width + 0.6,
-                 max(mos.top for mos in tier) + 0.6)
     ptap = drawing.tap("ptap1", 0.0, 0.0, SMALL_X1, 1.0)
 
     # PMOS row in one well, tied above and below, small PMOS in tiers at its right end
@@ -350,8 +342,8 @@ def draw(path):
     drawing.rect("TopVia1", centre[0] - 0.21, centre[1] - 0.21, centre[0] + 0.21, centre[1] + 0.21)
     drawing.rect("TopMetal1", centre[0] - 0.82, centre[1] - 0.63, centre[0] + 0.82, cs2_y + 2.0)
 
-    drawing.ports(boxes, ("VDD", "VSS", "TRIG", "GATE", "RST"),
-                  ("DRV", "SENSE", "REGN", "REGP", "RSTB", "ARM", "ARMB", "GLOW"))
+    drawing.ports(boxes, ("VDD", "VSS", "TRIG", "GATE", "RSTN", "ARMB"),
+                  ("DRV", "SENSE", "REGN", "REGP", "ARM", "GLOW"))
     drawing.write(path)
     return drawing
 
