@@ -208,6 +208,114 @@ weak_cold,strong_hot,tt --at cload=20p,200p,1n`` on commit 6ad70a7, extracted le
 load is 20 pF, so no row misses, and the datasheet rates the clamp for up to 200 pF at its pins. A larger
 decoupling needs the regulator's zero moved down first.
 
+Tail control of revision 3
+--------------------------
+
+Revision 2's latch let go late, its regulator was half on at 1.32 V and its loop lost its margin with a
+decoupled rail (third review, E1 to E10). Revision 3 keeps the latch, the regulator with its compensated
+divider and C_F as the proportional path, and adds three things. An arming flag (ARM) is set by TRIG and
+cleared once the rail is below V_reg with GATE down, and the gain stage's foot is switched by it, so without an
+event REGN sits at the rail, MR is off and MRN and MOFF hold GATE down. The regulator's latch enable (RSTN)
+switches M_FB's source off while the rail is below V_reg. While the clamp is armed and the latch is disabled, a
+PMOS pair pulls RC up beside R_T. Figures are from ``signoff sim signoff/jalon_clamp.toml BENCH --corner CORNER
+--schematic`` on the sizings named, and the README gives the extracted figures of the final sizing.
+
+**The flag came up half set on a power-up ramp.** With weak PMOS on both sides of the latch, ARM and ARMB
+followed the rail together and resolved only at about 1 V, with ARM high. GATE, coupled up by C_F, reached
+0.6 V before MOFF acted, and ramp200_current read 1.33 mA at tt. MPA is now a normal 1u/0.5u PMOS, so ARMB
+follows the rail and MNB holds ARM down, and an 8 by 8 um cap_cmim from VDD to ARMB lifts ARMB before any MOS
+conducts. MOFF went from 4 to 20 um. ramp200_current then read 0.19 mA at tt and 0.23 mA at strong_hot.
+
+**A single load resistor left a wide, slow regulator.** With one 100 kOhm load and MS at 2u/2u, REGN moved
+only about 1 V for each volt of the rail, so after each current step the rail crept up to V_reg for 300 ns and
+loop_ripple read 0.152 V at tt. The load was split into two taps, with MR on the upper one (REGP) and MRN on
+REGN, so near V_reg both sit close to their thresholds and a large error turns one of them fully on. The
+ripple fell to 0.019 to 0.124 V. MRN went from 4u/1u to 8u/1u and then to 4u/0.5u, and the load from about
+575 to 145 kOhm with MS doubled, which lifts REGN's pole. The worst ripple fell to 0.049 V at strong_hot.
+
+**The reset released the latch in the middle of the regulator's range.** The first reset was REGN through two
+inverters tripping at half the rail. On the staircase's 1 A step at tt, REGN sat near its balance at 0.89 V, the
+reset came on and TRIG fell 50 ns into the step. Its first inverter now has a wide NMOS against a weak PMOS, so
+its trip sits just above REGN's balance.
+
+**A reset on M_FB's gate was too slow to let the latch catch.** M_FB's gate charges through the HOLD divider
+in 5 to 9 ns. On the staircase's 1 A step, whose 10 ns edge keeps the full-gate rail under V_reg for about
+9 ns, the reset was on until then and FBG rose only afterwards. RC had risen meanwhile, and the latch did not
+hold (TRIG fell 28 to 52 ns into the step at the five corners). The reset now switches M_FB's source through XMLE (4u/0.5u), so FBG follows HOLD from
+the event's start and M_FB acts as soon as the enable rises. This raised M_FB's own release level by about
+45 mV (v_rel_fb 1.71 to 1.73 V at tt). The enable's trip was raised once, which let the latch catch but
+stretched the hand-over at strong_hot to 116 ns, so it went back.
+
+**RC crept near its trip during the hand-over.** With the latch disabled, R_T alone lifts RC, and where the
+latch had half caught RC creeps from about 0.6 V to INV1's trip: handover read 55 ns at tt and 64 ns at
+strong_hot. The PMOS pair (XMPU1 on ARMB, XMPU2 on RSTN, 1u/0.5u each) pulls RC up while the clamp is armed and
+the latch disabled, and handover reads 20 to 44 ns at the five corners. It cannot act on a powered rail
+without an event, where ARMB is high, and in an event it is on only until RSTN rises, a few nanoseconds.
+
+**V_reg fell under 1.40 V at strong_hot.** Doubling MS to 4.4u/4u with the smaller load put v_reg at 1.35 to
+1.38 V at strong_hot on 10 seeds. At 3.6u it read 1.47 to 1.50 V there, but the staircase's 20 mA level at
+weak_cold rose to 1.997 V against stair_level's 2.0 V. MS is 3.9u/4u, with v_reg 1.416 to 1.837 V and the
+20 mA level at most 1.967 V over the corners and seeds.
+
+**The loop bench's operating point came out disarmed.** The flag is a latch, so the operating point can land
+on either state. The bench steers it with .nodeset and checks that ARM is up, and at weak_cold only a guess of
+the rail near its V_reg of about 1.9 V lands on the armed state. The bench now tries 1.7, 1.9 and 1.5 V in turn.
+
+**tlp_settled misses at 0.1 and 0.2 A.** At these currents the full-gate rail lies 0.7 to 0.85 V under V_reg,
+so the hand-over starts with the pulse and the rail then climbs to V_reg at MRN's current over C_F and C_GD,
+about 8 V/us at weak_hot. It is still climbing in the 70 to 90 % window of a 100 ns pulse: one point at tt
+(0.1 A, 98 mV) and two at weak_hot (0.1 and 0.2 A, 151 and 101 mV) swing by more than 5 %. An MRN of 8u/0.5u
+settled the point at tt and one at weak_hot, but its climb reached 49 V/us at weak_cold, stair_level reached
+1.995 V at weak_hot and the loop bench's operating point failed at weak_cold with 1 nF, so 4u/0.5u stays.
+The architecture bounds the climb at 10 V/us, and at that rate the 0.85 V climb at weak_hot takes 85 ns,
+longer than a pulse's 70 % point, so the row is listed as missed.
+
+Tail loop of revision 3
+-----------------------
+
+The loop is the one below, with revision 3's regulator. The array figures come from an operating point of the
+array alone at each corner's regulating level (1.72 V at tt, 1.90 V at weak_cold, 1.52 V at strong_hot), with
+the gate set for the current. gm_R is the slope of the regulator's current into GATE (held at 0.8 V) against the
+rail at its balance, with the flag armed. C_k is 6.1 pF and C_G about 20 pF, so k is 0.30, and C_rail is
+24 pF with the specification's load or 1.004 nF with 1 nF. The crossover is k gm / (2 pi C_rail) and the zero
+gm_R / (2 pi C_k).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gm at 5 mA, 20 mA, 0.5 A, 1 A (S)
+     - crossover, 20 pF (MHz)
+     - crossover, 1 nF (MHz)
+     - gm_R (uS)
+     - zero (MHz)
+   * - tt
+     - 0.090, 0.226, 1.21, 1.45
+     - 179, 450, 2400, 2900
+     - 4.3, 10.7, 58, 69
+     - 14.9
+     - 0.39
+   * - weak_cold
+     - 0.102, 0.248, 1.31, 1.54
+     - 203, 493, 2610, 3060
+     - 4.9, 11.8, 62, 73
+     - 4.5
+     - 0.12
+   * - strong_hot
+     - 0.073, 0.188, 1.02, 1.23
+     - 145, 374, 2030, 2450
+     - 3.5, 8.9, 49, 59
+     - 29.8
+     - 0.78
+
+The zero lies at least 4.5 times under the lowest crossover (5 mA with 1 nF at strong_hot), so at crossover the
+loop is the proportional path against the rail, and the margin is about atan(f_c / f_z), 77 degrees or more,
+less the GATE route's delay (20 ps, 21 degrees at 2.9 GHz). weak_hot has the highest gm_R (31.8 uS, zero
+0.84 MHz). The loop bench (Tian's method, opened at GATE) reads 65 to 112 degrees with 20 pF and 84 to 112
+degrees with 1 nF over the five corners on the schematic. The gain stage's own pole was not measured apart
+from the loop. The hand calculation of revision 2 below used 5 mS for the array's gm at 5 mA, which is wrong
+(the array gives 0.07 to 0.10 S there).
+
 Tail loop hand calculation
 --------------------------
 

@@ -175,3 +175,93 @@ results table.
      - moderate
      - Budget about 22,000 um2.
      - leaf areas in the README
+
+Third review
+------------
+
+Revision 2 was run on its extracted leaves (the clean-clone run of commit 4cfea84, and single runs of the
+stability and ramp200 decks at strong_hot with the inner nodes written out), which gave E1 to E6. The plan's
+revision 3 was then read by a reviewer who had no part in it, hunting faults at limits, errors and mode
+changes, by hand, which gave E7 to E10. Revision 3 is built on these fixes, and the figures of each covering
+row are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Staircase at strong_hot, step from 1 A to 0.5 A: the full-gate rail sits 75 mV under V_rel, M_FB and
+       R_T are nearly balanced and RC creeps for 150 ns before the latch lets go, so the rail climbs
+       to V_reg inside the measured window (loop_ripple 0.132 V). The same creep moves the TLP points
+       under 1 A.
+     - serious
+     - The regulator's latch enable (RSTN) switches M_FB's source off while the rail is below V_reg, and
+       a PMOS pair pulls RC up while the clamp is armed and the latch disabled, so the hand-over starts
+       at the step and ends without a creep.
+     - loop_ripple; tlp_settled; project row handover (at most 50 ns, every corner)
+   * - E2
+     - Same run, step from 0.5 A to 0.2 A: C_F moves GATE by 0.3 of the rail's fall, the rail dips to
+       0.95 V and MRN takes about 300 ns to bring it back.
+     - serious
+     - The gain stage is disabled while disarmed and switched fully off by a dip, so MRN gets the whole
+       REGN swing. The rail's fastest climb is printed by the stability bench (stair_climb_v_per_us).
+     - loop_ripple at every corner
+   * - E3
+     - On a 1.32 V rail at strong_hot the gain stage's output sits at 0.8 V, MR conducts and MRN has
+       0.8 V of drive. Idle current 4.37 uA at strong_hot and 0.28 uA at tt.
+     - serious
+     - The gain stage's foot is switched by the arming flag, so REGN sits at the rail without an event,
+       MR is off and MRN at full drive.
+     - project row reg_off (ramp bench, every corner and seed); idd_tt; leak_hot
+   * - E4
+     - 200 ns ramp at strong_hot: C_F and C_GD lift GATE to 0.57 V and the pull-downs sink less than the
+       40 uA needed (7.81 mA against the stretch row's 1 mA).
+     - serious
+     - MOFF (20 um, gate on ARMB) holds GATE down while disarmed, and a cap from VDD to ARMB makes ARMB
+       follow the rail from 0 V.
+     - ramp200_current at every corner
+   * - E5
+     - With 1 nF on the rail loop_pm falls to 31 degrees at weak_cold, and the datasheet rates the clamp for
+       200 pF.
+     - serious
+     - The regulator's gm at its balance is 4 to 32 uS, so its zero lies at 0.1 to 0.8 MHz (design notes,
+       tail loop).
+     - project row loop_pm_1n (at least 45 degrees, every corner); the datasheet's rating
+   * - E6
+     - The loop bench ran 20 mA, 0.5 A and 1 A, but the HBM tail passes through 5 mA.
+     - moderate
+     - The loop bench runs 5 mA, 20 mA, 0.5 A and 1 A.
+     - loop_pm, loop_pm_1n
+   * - E7
+     - With the reset, hold_window reads the higher of M_FB's own release level and V_reg, so an M_FB that
+       holds at 1.2 V would pass it.
+     - serious
+     - M_FB's own release level is measured with the latch enable held on, on a lone rc_timer and
+       trigger_stage in the hold deck.
+     - project row v_rel_fb (1.32 to 2.0 V, every corner and seed)
+   * - E8
+     - Off at 1.32 V with a sharp transition needs the lowest V_reg near 1.52 V, and revision 2's spread of
+       0.49 V then puts the highest above 1.95 V.
+     - serious
+     - Off at 1.32 V no longer rests on the gain stage's transition, because the flag disables the stage
+       without an event. After an event the flag clears once the rail is below V_reg with GATE down, so
+       V_reg needs only to lie above 1.32 V with margin, and MS was sized for the window.
+     - v_reg; reg_off; stair_level
+   * - E9
+     - A stiff supply rising slowly to 1.45 V with no event draws 63 uA at strong_hot in revision 2, and a
+       seed with V_reg under 1.45 V would hold the supply.
+     - serious
+     - The regulator is armed only by TRIG, through a flag cleared by the rail below V_reg with GATE down.
+       No timer. It comes up disarmed on every power-up.
+     - project row overshoot_current (1.32 V to 1.45 V over 1 us, held 10 us, at most 20 uA, every corner)
+   * - E10
+     - At 5 mA with 1 nF the crossover falls to about 4.5 MHz, onto revision 2's regulator zero, and the gain
+       stage's 4 MHz pole takes the margin to 24 to 42 degrees.
+     - serious
+     - Zero at 0.1 to 0.8 MHz. The gain stage's load is about 145 kOhm, a quarter of revision 2's.
+     - loop_pm and loop_pm_1n at 5 mA
