@@ -1,8 +1,9 @@
 Trip gap of the trigger stage alone: INV1's trip minus INV_FB's, RC swept on a supply at the release level
-* TRIG carries the driver's rppd load, as in the trigger, and RSTN at the supply keeps the latch enabled
+* TRIG carries the driver's rppd load, as in the trigger. RSTN at the supply keeps the latch enabled,
+* and ARMB there keeps RC's pull-up off.
 Vdd vdd 0 1.6
 Vrc rc 0 0
-Xdut vdd rc trig 0 vdd trigger_stage
+Xdut vdd rc trig 0 vdd vdd trigger_stage
 XRload trig 0 0 rppd w=0.5u l=24u
 
 .options method=gear reltol=1e-4
