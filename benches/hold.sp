@@ -3,9 +3,12 @@ Release and regulating levels of the clamp, rail swept slowly down from a stiff 
 .include cells/jalon_clamp.sp
 
 * supply: fast edge to 2.5 V, held, then down to 1.0 V at 15 mV/us
+* The edge takes 1 ns, as a discharge does. On a 5 ns edge the rail passes V_reg only after
+* RC has begun to rise, the latch enable comes too late, and at tt on the extracted leaves
+* the latch did not set.
 * The 0.1 Ohm source keeps the array's current from moving the rail; at 0.2 Ohm the
 * tail loop bounced the rail and blurred v_rel.
-Vsup sup 0 pwl(0 0 5n 2.5 1u 2.5 101u 1.0)
+Vsup sup 0 pwl(0 0 1n 2.5 1u 2.5 101u 1.0)
 Rsup sup rail 0.1
 
 * rail: 20 pF core load, clamp fed through the current sense
@@ -14,7 +17,7 @@ Vsense rail vdd 0
 Xdut vdd 0 jalon_clamp
 
 * M_FB alone: timer and stage on their own copy of the supply, reset tied inactive
-Vsup_fb sup_fb 0 pwl(0 0 5n 2.5 1u 2.5 101u 1.0)
+Vsup_fb sup_fb 0 pwl(0 0 1n 2.5 1u 2.5 101u 1.0)
 Rsup_fb sup_fb fbvdd 0.1
 Xfb_timer fbvdd fbrc 0 rc_timer
 Xfb_stage fbvdd fbrc fbtrig 0 fbvdd fbvdd trigger_stage
@@ -28,7 +31,10 @@ Vprc prc 0 0
 Xprobe pvdd prc ptrig 0 pvdd pvdd trigger_stage
 Xprobe_load pvdd ptrig pgate 0 prst parmb driver
 
-.options method=gear reltol=1e-4
+* The flag clears where GATE passes about 0.5 V with the rail held stiff, and at one seed at
+* tt the default abstol and vntol stalled the step there (timestep too small on the rail).
+* The figures are volts and milliamperes, so the looser absolute tolerances cost nothing.
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5
 .control
 save v(vdd) i(vsense) v(xdut.xtrig.xstage.hold) v(fbvdd) v(xfb_stage.hold)
 save v(pvdd) v(prc) v(ptrig) v(xprobe.hold)
@@ -36,14 +42,15 @@ tran 1n 101u 0 50n
 let reached_end = time[length(time) - 1] ge 101u - 1p
 let isense = i(vsense)
 
-* combined release, where HOLD falls through half the rail
+* combined release, where HOLD falls through half the rail, once the edge has set the latch
 * Each crossing is looked for only where a max or min shows it exists, so no
 * measure fails and none keeps a stale value.
 let hold_margin = v(xdut.xtrig.xstage.hold) - 0.5*v(vdd)
+meas tran hold_margin_set max hold_margin from=0.5u to=1u
 meas tran hold_margin_min min hold_margin from=1u to=101u
 set v_rel = failed
 let rel_found = 0
-if reached_end and hold_margin_min lt 0
+if reached_end and hold_margin_set gt 0 and hold_margin_min lt 0
   meas tran rel_cross find v(vdd) when hold_margin=0 fall=1 td=1u
   meas tran rel_time when hold_margin=0 fall=1 td=1u
   set v_rel = "$&rel_cross"
@@ -66,9 +73,10 @@ end
 
 * M_FB's own release, where the lone stage's HOLD falls through half its supply
 let fb_margin = v(xfb_stage.hold) - 0.5*v(fbvdd)
+meas tran fb_margin_set max fb_margin from=0.5u to=1u
 meas tran fb_margin_min min fb_margin from=1u to=101u
 set v_rel_fb = failed
-if reached_end and fb_margin_min lt 0
+if reached_end and fb_margin_set gt 0 and fb_margin_min lt 0
   meas tran rel_fb_cross find v(fbvdd) when fb_margin=0 fall=1 td=1u
   set v_rel_fb = "$&rel_fb_cross"
 end

@@ -8,10 +8,12 @@ unpowered rail to 3.3 V or less. It needs no bias, enable or trim, and it has tw
 An RC timer of 40 ns (50 kOhm of rppd and 0.79 pF of cap_cmim) sees the fast edge of a discharge. A first
 inverter turns that edge into the trigger, and a two-stage tapered driver turns on 7200 um of sg13_hv NMOS
 (16 slices of 450 um at L = 0.5 um) between VDD and VSS. The timer alone is far too short to keep the clamp
-on through a discharge, so a long, weak feedback NMOS latches the trigger while the rail stays above its
-release level (the row hold_window). On a rail held at 1.32 V the latch loses against the timer's resistor,
-and the clamp lets go. Between release and the end of the event a regulator in the driver holds the rail at
-its regulating level (v_reg) while the tail current still flows. On a slow power-up the RC node follows the
+on through a discharge, so a long, weak feedback NMOS latches the trigger while the rail stays above the
+regulator's level V_reg. The trigger also arms a regulator in the driver. Once the array at full gate pulls
+the rail below V_reg, the regulator disables the latch and holds the rail at V_reg (the row v_reg) while the
+tail current still flows, and once the current has gone it disarms itself. Without an event the regulator
+stays disarmed, so a supply that drifts above V_reg draws nothing. On a rail held at 1.32 V the latch alone
+also loses against the timer's resistor (the row v_rel_fb), and on a slow power-up the RC node follows the
 rail, so the clamp stays off.
 
 Every MOS is sg13_hv, the passives are the kit's rppd, rhigh and cap_cmim, and every cell is hand-written
@@ -344,11 +346,11 @@ On a power-up ramp the decoupling charges from the supply and not through the cl
 hold for any decoupling. A supply with a current limit slows the ramp, which only lowers the clamp's
 current.
 
-More decoupling does lower the phase margin of the loop that regulates the tail. The rail's capacitance
-sets the loop's crossover, and a larger one moves the crossover down towards the regulator's zero, which
-lies highest at weak_cold. We ran the loop bench (loop_pm, the least of 20 mA, 0.5 A and 1 A) with
-``signoff sim signoff/jalon_clamp.toml loop --corner weak_cold,strong_hot,tt --at cload=20p,200p,1n -j 2``
-on commit 6ad70a7 (the 20 pF runs in a call of their own). The least margin was always the one at 20 mA.
+More decoupling lowers the crossover of the loop that regulates the tail, because the rail's capacitance
+sets it, and at 5 mA with 1 nF the crossover falls to about 4 MHz. The regulator's zero lies at 0.1 to
+0.8 MHz, under every crossover, so the margin holds. The loop bench reads the least margin over 5 mA,
+20 mA, 0.5 A and 1 A at every corner, with 20 pF (loop_pm) and with 1 nF on the rail (loop_pm_1n). In the
+README's results run (extracted leaves) they read:
 
 .. list-table::
    :header-rows: 1
@@ -356,22 +358,22 @@ on commit 6ad70a7 (the 20 pF runs in a call of their own). The least margin was 
    * - Core load
      - tt (deg)
      - weak_cold (deg)
+     - weak_hot (deg)
+     - strong_cold (deg)
      - strong_hot (deg)
    * - 20 pF
-     - 111.3
-     - 112.6
-     - 110.1
-   * - 200 pF
-     - 110.1
-     - 110.4
-     - 109.6
+     - 111.5
+     - 113.0
+     - 112.8
+     - 109.9
+     - 110.3
    * - 1 nF
-     - 47.3
-     - 31.4
-     - 71.6
+     - 106.9
+     - 112.2
+     - 96.6
+     - 110.2
+     - 98.6
 
-With 1 nF on the rail the margin at 20 mA falls under the 45 degrees of loop_pm at weak_cold, where the
-crossover at 20 mA drops from 341 MHz (20 pF) to 44 MHz (200 pF) and 8.4 MHz (1 nF). We therefore rate
-the clamp for up to 200 pF on the rail at the clamp, and a larger decoupling there needs its own run of the
-loop bench. The loop bench was not run at weak_hot and strong_cold with more than 20 pF, and the falling
-current staircase (loop_ripple) and the smaller HBM levels were not run with more than 20 pF at all.
+We therefore rate the clamp for 20 pF to 1 nF of decoupling on the rail at the clamp. Larger decoupling
+was not run through the loop bench, and the falling current staircase (loop_ripple) and the smaller HBM
+levels were not run with more than 20 pF.

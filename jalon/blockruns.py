@@ -215,7 +215,7 @@ def hold_deck():
     stop = down_end
     return f"""
 * supply: fast edge to {HOLD_TOP_V:g} V, held, then down to {HOLD_LOW_V:g} V at 30 mV/us, through 0.1 Ohm
-Vsup sup 0 pwl(0 0 5n {HOLD_TOP_V:g} 1u {HOLD_TOP_V:g} {down_end:.6g} {HOLD_LOW_V:g})
+Vsup sup 0 pwl(0 0 1n {HOLD_TOP_V:g} 1u {HOLD_TOP_V:g} {down_end:.6g} {HOLD_LOW_V:g})
 Rsup sup rail 0.1
 {RAIL}
 .options method=gear reltol=1e-4
