@@ -220,10 +220,10 @@ A power-up ramp must not fire the clamp. On a ramp the RC node lags the rail by 
 constant times the ramp rate, and the trigger fires only when that lag brings RC under INV1's trip. With
 the timer's 40 ns, a ramp to 1.32 V in 1 us lags RC by about 53 mV, and one in 200 ns by about 0.26 V.
 The ramp bench (0 to 1.32 V in 1 us through 1 Ohm, every corner and ten seeds) holds the ramp_current row,
-and the 200 ns ramp is the stretch row ramp200_current. In the results run (the clean-clone CI run of
-commit 875bada) the 200 ns ramp fired the trigger at no corner, but C_F and the array's gate-drain
-capacitance lifted GATE to 0.55 to 0.59 V, and at strong_cold and strong_hot the fast array conducted more
-than 1 mA at that gate voltage.
+and the 200 ns ramp is the stretch row ramp200_current. Without an event the regulator is disarmed, and
+MOFF (gate on ARMB) and MRN hold GATE down against the displacement current of C_F and the array's
+gate-drain capacitance, so in the README's results run the 200 ns ramp fires the trigger at no corner and
+ramp200_current stays under 0.4 mA at every corner (revision 2 read 7.81 mA at strong_hot).
 
 .. image:: img/model_trigger_map.png
    :alt: false triggers over ramp rate and temperature, from the model
@@ -233,8 +233,22 @@ model_sweeps``, with transistor spot checks at three ramps a temperature (triang
 to 1.32 V through 1 Ohm fires the trigger (the clamp's current passes 50 mA). The threshold falls from
 41.4 V/us at -40 C to 23.9 V/us at 125 C (33.7 V/us at 27 C), so a ramp to 1.32 V in 1 us (1.32 V/us)
 stays a factor of 18 or more below it, and one in 200 ns (6.6 V/us) a factor of 3.6. The 200 ns ramp
-still lifts GATE through C_F without firing the trigger, which is what the stretch row ramp200_current
-sees at the strong corners.
+still lifts GATE through C_F without firing the trigger, and the disarmed pull-downs hold it under the
+array's threshold.
+
+Supply overshoot without an event
+---------------------------------
+
+A supply may settle above its nominal level, or rise slowly past it, with no discharge at all. The clamp
+then stays off: its regulator is armed only by the trigger, so whatever the rail does after a slow
+power-up, the gain stage is switched off, REGN sits at the rail (the row reg_off reads REGN within 60 uV of
+a 1.32 V rail at every corner and seed) and GATE is held down. The overshoot bench powers the rail up in
+1 us to 1.32 V, then lifts it to 1.45 V over 1 us and holds it there for 10 us. In the README's results run
+the clamp draws at most 2.2 uA over that time (strong_hot), against the row overshoot_current's 20 uA,
+and the figure is the leakage of the array and the divider at 1.45 V. Revision 2 drew 63 uA there at
+strong_hot, and at a seed whose V_reg lay under 1.45 V it would have held the supply at V_reg. A rise fast
+enough to fire the trigger (about 34 V/us at tt, see the map above) is treated as an event, and the clamp
+then releases once the rail is back under V_reg.
 
 Drawn leaves
 ------------
@@ -261,13 +275,13 @@ run every leaf was DRC-clean and LVS-matched and met the one row of its own conf
    * - trigger_stage
      - 70.8 x 25.3
      - 1,793
-     - INV1, INV_FB, the HOLD divider and load, M_FB
+     - INV1, INV_FB, the HOLD divider and load, M_FB with its enable, the RC pull-up pair
    * - driver
-     - 114.5 x 102.7
-     - 11,760
-     - INV2, INV3, the regulator with its divider, C_F
+     - 118.6 x 89.8
+     - 10,651
+     - INV2, the pull-up MP4, the regulator with its divider, the arming flag, MOFF, C_F
 
-The leaves add up to about 24,500 um2, which is over the 22,000 um2 budget of the whole clamp and is listed
+The leaves add up to about 23,360 um2, which is over the 22,000 um2 budget of the whole clamp and is listed
 in signoff/pending. The array's buses are not drawn. Their floor plan (4 columns by 4 rows of slice tiles,
 TopMetal2 fingers of 6 um with 5 um gaps) sets the hand-computed wiring resistance of the top level.
 
@@ -302,7 +316,7 @@ dV/dt = I / C_rail. The clamp itself adds about 4 pF of array drain to the rail,
 core load. More decoupling slows the rise, so the trigger fires later, but the early peak falls. To see by
 how much, we swept the core load of the hbm bench with
 ``signoff sim signoff/jalon_clamp.toml hbm --corner tt,weak_hot --at cload=20p,200p,1n,5n -j 2`` on commit
-6ad70a7 (extracted leaves).
+47a0ee1 (extracted leaves of revision 3).
 
 .. list-table::
    :header-rows: 1
@@ -314,22 +328,22 @@ how much, we swept the core load of the hbm bench with
      - Peak, weak_hot (V)
    * - 20 pF
      - 0.51
-     - 0.38
-     - 2.122
-     - 2.376
+     - 0.39
+     - 2.141
+     - 2.398
    * - 200 pF
      - 1.35
      - 0.61
-     - 1.937
+     - 1.950
      - 2.225
    * - 1 nF
      - 3.08
-     - 0.99
-     - 1.909
-     - 2.225
+     - 1.00
+     - 1.908
+     - 2.224
    * - 5 nF
      - 7.77
-     - 1.79
+     - 1.80
      - 1.896
      - 2.196
 

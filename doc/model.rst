@@ -43,8 +43,8 @@ Parameters and block runs
 -------------------------
 
 Each parameter comes from one block run at the corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The
-values are those of ``signoff sim signoff/jalon_clamp.toml model --corner tt`` on commit 632393b, on the
-extracted leaves of revision 2, whose hold sweep still read V_reg on the way back up.
+values are those of ``signoff sim signoff/jalon_clamp.toml model --corner tt --samples 0`` on commit 47a0ee1,
+on the extracted leaves of revision 3.
 
 .. list-table::
    :header-rows: 1
@@ -73,32 +73,30 @@ extracted leaves of revision 2, whose hold sweep still read V_reg on the way bac
    * - Delay, tau_drive
      - least-squares fit to the rail over the first 4 ns of the 2 A TLP pulse, which starts on the unpowered rail
      - delay_ps, drive_ps
-     - 453 ps, 131 ps
+     - 459 ps, 130 ps
    * - V_rel, gate slew
      - hold sweep, rail from 2.2 V down to 1.2 V at 30 mV/us through 0.1 Ohm; HOLD through half the rail (the latch's release by M_FB or by the reset, whichever comes first), and the gate's fall over the next 500 ns
      - v_rel_v, gate_fall_v_per_us
-     - 1.678 V, 0.82 V/us
+     - 1.731 V, 0.069 V/us
    * - V_reg, its slope
      - the same sweep after the release, where the clamp's current falls through 10 mA and 1 mA; the flag clears at the bottom of the sweep, so the regulator acts only on the way down
      - v_reg_v, reg_slope_mv
-     - 1.718 V, 2.9 mV
+     - 1.664 V, 3.0 mV
    * - I_leak
      - 2 us power-up to the corner's supply, mean current over 5.8 to 6 us
      - leak_ua
-     - 0.275 uA
+     - 0.062 uA
    * - r_on, v0
      - TLP: seven 100 ns pulses with 10 ns edges through 50 Ohm, 0.25 to 2 A, the extractor's line from 0.5 to 1.5 A
      - r_on_ohm, v0_v
-     - 0.420 Ohm, 1.417 V
+     - 0.305 Ohm, 1.493 V
 
-The hold sweep runs at twice the hold bench's 15 mV/us to save CPU. On the first cut of revision 3 (schematic,
-tt, ``signoff sim signoff/jalon_clamp.toml model --corner tt --schematic``) it reads V_rel 1.829 V against
-the hold bench's 1.796 V, and V_reg 1.792 V against 1.797 V. The model then puts the 2 kV peak at 2.022 V
-against the transistors' 2.068 V (2.2 %), and the threshold at 35.9 V/us. These figures will move while
-the driver is sized. The latch
+The hold sweep runs at twice the hold bench's 15 mV/us to save CPU. At tt it reads V_rel 1.731 V against the
+hold bench's 1.709 to 1.735 V over ten seeds, and V_reg 1.664 V against 1.632 to 1.654 V. In the same run the model puts
+the 2 kV peak at 2.102 V against the transistors' 2.141 V (1.80 %), and the threshold at 33.7 V/us. The latch
 releases the gate during the low TLP pulses, so those points are not on the latched I-V. The surface
 is checked against every TLP point at the point's own gate voltage instead (tlp_surface_err_pct,
-0.08 % at tt). The knee (knee_v, 0.72 V at tt) is the rail voltage where the array with its gate
+0.04 % at tt). The knee (knee_v, 0.72 V at tt) is the rail voltage where the array with its gate
 tied to the rail conducts 10 mA.
 
 Rows

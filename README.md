@@ -175,17 +175,20 @@ segment, interleaved in a row and joined in series, which the LVS match merges b
 | clamp_slice | 22.0 x 29.0 | 638 (16 in the array) | clean, match |
 | rc_timer | 24.2 x 29.0 | 703 | clean, match |
 | trigger_stage | 70.8 x 25.3 | 1,793 | clean, match |
-| driver | 114.5 x 102.7 | 11,760 | clean, match |
+| driver | 118.6 x 89.8 | 10,651 | clean, match |
 
 The figures come from `signoff run signoff/LEAF.toml`. In trigger_stage the HOLD divider's legs (138 and
 242 um) are 8 and 14 segments of 17.25 um, so RF2 is drawn 0.21 % short, and the rppd HOLD load is 12
-segments of 16 um. In the driver, INV3's PMOS is drawn as two halves of 1000 um. The regulator's ten divider
-units are bent into six stripes of 100 um each (l=100u b=5) and lie as rows under the MOS rows, with RS1's
-and RS2's units interleaved. The bends add about 0.5 % to every unit, so the tap ratio holds. The load
-resistor (l=58.75u b=15) fills the free end of the NMOS row. The capacitors are stacked over the rest rather
-than placed beside it: CS1 over the divider rows, and CS2 and C_F over the MOS rows, where the VSS and GATE
-tracks reach their bottom plates through Via4. In rc_timer, R_T is four stripes of 24 um (l=24u b=3) under
-C_T. The drawn leaves add up to about 24,500 um2 (16 slices, rc_timer, trigger_stage and the driver), which is
+segments of 16 um. M_FB's enable XMLE sits beside it in the NMOS row, and the RC pull-up pair shares INV_FB's
+well. In the driver, MP4 is drawn as two halves of 1000 um. The track band runs over the NMOS row and the PMOS
+row sits just above the NMOS fingers, which took the driver from 11,760 to 10,651 um2. The regulator's ten
+divider units are bent into six stripes of 100 um each (l=100u b=5) and lie as rows under the MOS rows, with
+RS1's and RS2's units interleaved. The bends add about 0.5 % to every unit, so the tap ratio holds. The
+flag's and the regulator's small NMOS sit in a row between INV2 and the gain stage's load resistors, and the
+small PMOS in tiers at the right end of the PMOS row. The capacitors are stacked over the rest rather than
+placed beside it: CS1 over the divider rows, CS2 over the MOS rows and C_F over the divider's right half, and
+C_ARMB's top plate joins C_F's VDD island. In rc_timer, R_T is four stripes of 24 um (l=24u b=3) under C_T.
+The drawn leaves add up to about 23,360 um2 (16 slices, rc_timer, trigger_stage and the driver), which is
 still over the 22,000 um2 budget for the whole clamp.
 
 ![clamp_slice](doc/img/clamp_slice.png)
@@ -212,7 +215,7 @@ make test       # leaves drawn, our rule script, signoff run on every configurat
 `make test` fails on SIGNOFF FAIL, a rule violation or a failed test. Only `SIGNOFF PASS` on the last line
 of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, so `make test` passes on it, but nothing is signed off. `make BENCH CORNER=name` draws the leaves and runs one bench at one corner
-(hbm, hbm_levels, hbm_fast, pulse, stability, ramp, ramp200, release, hold, loop, timer, idd, leak, tlp, model), and exits 1 when that bench misses
+(hbm, hbm_levels, hbm_fast, pulse, stability, ramp, ramp200, release, hold, loop, overshoot, timer, idd, leak, tlp, model), and exits 1 when that bench misses
 a row. `make model_sweeps` runs the model bench over temperature and seeds beside the HBM benches and
 writes doc/model_sweeps.rst. `make plots` redraws the figures, `make tlp_plot` the TLP I-V, `make netlist` regenerates cells/jalon_clamp.sp, and `make cpu` reruns
 every run that the last `make test` left, one at a time, to measure its CPU time. `make datasheet
