@@ -5,7 +5,7 @@ Model sweeps
 
 The clamp model (jalon/clamp.py) is fitted by the model bench from its own block runs of the
 extracted leaves at one corner, and the sweeps below run it where the transistors would take too
-long. Every figure here comes from ``make model_sweeps``, whose runs were made on commit 9e13ce9, and the spot checks and this page on commit 72249f4.
+long. Every figure here comes from ``make model_sweeps``, whose runs were made on commit 47a0ee1, and the spot checks and this page on commit cc53657.
 A figure marked model comes from the fitted model, and one marked transistors from ngspice on the
 extracted leaves with the hand-computed wiring of jalon_clamp.sp.
 
@@ -28,25 +28,25 @@ fired the trigger when the clamp's current passed 50 mA.
      - Model fires from (V/us)
      - Spot checks: ramp, transistors, model, peak current
    * - -40
-     - 41.44
+     - 41.59
      - 52.4
-     - 1000 ns held, held, 0.0358 mA; 39.81 ns held, held, 4.03 mA; 25.48 ns fired, fired, 217 mA
+     - 1000 ns held, held, 0.0997 mA; 39.68 ns held, held, 0.861 mA; 25.39 ns fired, fired, 208 mA
    * - 0
-     - 36.73
+     - 36.79
      - 41.7
-     - 1000 ns held, held, 0.0335 mA; 44.93 ns held, held, 5.21 mA; 28.75 ns fired, fired, 213 mA
+     - 1000 ns held, held, 0.097 mA; 44.85 ns held, held, 0.919 mA; 28.7 ns fired, fired, 204 mA
    * - 27
-     - 33.66
+     - 33.7
      - 41.7
-     - 1000 ns held, held, 0.0319 mA; 49.03 ns held, held, 6.09 mA; 31.38 ns fired, fired, 209 mA
+     - 1000 ns held, held, 0.0899 mA; 48.96 ns held, held, 0.957 mA; 31.33 ns fired, fired, 201 mA
    * - 85
-     - 27.55
+     - 27.49
      - 33.1
-     - 1000 ns held, held, 0.0347 mA; 59.88 ns held, held, 8.12 mA; 38.32 ns fired, fired, 202 mA
+     - 1000 ns held, held, 0.0703 mA; 60.02 ns held, held, 1.02 mA; 38.41 ns fired, fired, 194 mA
    * - 125
-     - 23.89
+     - 23.78
      - 26.3
-     - 1000 ns held, held, 0.0597 mA; 69.06 ns held, held, 9.63 mA; 44.2 ns fired, fired, 197 mA
+     - 1000 ns held, held, 0.0577 mA; 69.39 ns held, held, 1.07 mA; 44.41 ns fired, fired, 190 mA
 
 The model and the transistors agree at every spot check.
 The threshold is found on the transistors by bisection (9 runs, a bracket of about 1.2 %) and
@@ -71,27 +71,27 @@ the hbm_levels bench (0.1, 0.25, 0.5 and 1 kV) and of the hbm bench (2 kV), both
      - Model (V)
      - Error (%)
    * - 0.1
-     - 1.438
-     - 1.529
-     - 6.3
+     - 1.753
+     - 1.261
+     - 28
    * - 0.25
-     - 1.856
-     - 1.596
-     - 14
+     - 1.754
+     - 1.484
+     - 15
    * - 0.5
-     - 1.821
-     - 1.672
-     - 8.2
+     - 1.754
+     - 1.676
+     - 4.5
    * - 1
-     - 1.911
-     - 1.872
-     - 2
+     - 1.925
+     - 1.875
+     - 2.6
    * - 2
-     - 2.121
-     - 2.1
-     - 1
+     - 2.141
+     - 2.102
+     - 1.8
 
-The largest error is at 0.25 kV. At 2 kV the first-nanosecond peak sets the figure, which
+The largest error is at 0.1 kV. At 2 kV the first-nanosecond peak sets the figure, which
 the model follows through the gate's coupling and the array's own surface. Below about 1 kV the
 peak comes later, from the regulator's tail, which the model holds only roughly (a gate that moves
 at one slew towards V_reg), so errors there are larger. The model agreement row is judged at 2 kV
@@ -112,46 +112,46 @@ is skipped at a seed, so the model's own 2 kV peak is given instead of the agree
      - Most
      - Spread (%)
    * - threshold_v_per_us
-     - 33.55
-     - 33.72
-     - 0.52
+     - 33.24
+     - 33.9
+     - 2
    * - timer_ns
      - 40.42
      - 40.62
      - 0.48
    * - v_rel_v
-     - 1.66
-     - 1.694
-     - 2.1
+     - 1.728
+     - 1.74
+     - 0.69
    * - v_reg_v
-     - 1.711
-     - 1.732
-     - 1.3
+     - 1.662
+     - 1.676
+     - 0.85
    * - r_on_ohm
-     - 0.4016
-     - 0.4315
-     - 7.2
+     - 0.2837
+     - 0.3079
+     - 8.2
    * - v0_v
-     - 1.403
-     - 1.442
-     - 2.7
+     - 1.489
+     - 1.52
+     - 2.1
    * - leak_ua
-     - 0.2589
-     - 0.2838
-     - 9.1
+     - 0.06158
+     - 0.06176
+     - 0.3
    * - c_rail_pf
      - 27.94
      - 27.94
-     - 0.0014
+     - 0.005
    * - gate_coupling
-     - 0.5206
      - 0.5208
-     - 0.022
+     - 0.521
+     - 0.03
    * - delay_ps
-     - 452.8
-     - 453.2
-     - 0.092
+     - 459.4
+     - 460
+     - 0.12
    * - model_peak_v
-     - 2.099
-     - 2.1
-     - 0.059
+     - 2.102
+     - 2.103
+     - 0.058
