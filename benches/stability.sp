@@ -98,6 +98,7 @@ echo "handover_ns = $handover_ns"
 * rail's fastest climb after each step, steps 2 to 6, over 2 ns spans
 * The rail is resampled on the run's 0.2 ns grid, so a span is ten points, and each
 * step's window starts 20 ns after its edge.
+set tran_plot = $curplot
 linearize v(vdd)
 let rail = v(vdd)
 let npts = length(rail)
@@ -122,5 +123,7 @@ if stair_reached
 else
   echo "stair_climb_v_per_us = failed"
 end
+* back to the run's own plot, which linearize left
+setplot $tran_plot
 .endc
 .end

@@ -264,11 +264,11 @@ times of the run of 526c7b7).
 - [doc/datasheet.rst](doc/datasheet.rst): the datasheet, with the ports, the operating range, the electrical
   characteristics, the waveforms and how to place the clamp.
 - doc/design_notes.rst: the design failures met so far, with their causes and fixes, the tail loop's hand
-  calculation, the attempts on loop_ripple, and the layout's.
+  calculation for revisions 2 and 3, the attempts on loop_ripple and tlp_settled, and the layout's.
 - doc/design_review.rst: the review's failing cases and what covers each.
 - doc/crossings.rst: every row at the crossings of the ranges, written by `make crossings`
-  (scripts/crossings_table.py), run on commit 6d77fc5, whose circuits, benches and drawings are those of the
-  results run.
+  (scripts/crossings_table.py), run on commit 47a0ee1, whose circuits and drawings are those of the results
+  run.
 - doc/model.rst: the clamp model's equations, the block runs that fit it, and its rows.
 - doc/model_sweeps.rst: false triggers over ramp rate and temperature, peak rail voltage over HBM levels,
   and the model's spread over the seeds, written by `make model_sweeps` (scripts/model_sweeps.py).
