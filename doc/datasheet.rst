@@ -121,18 +121,17 @@ HBM waveform
    :alt: rail, GATE and the network's short-circuit current in a 2 kV HBM discharge at tt
 
 The figure shows a 2 kV discharge at tt on the extracted leaves, drawn by ``make plots``
-(``scripts/plot_bench.py hbm``) on commit 943f15f. The left half is the first 5 ns, the right half the whole
+(``scripts/plot_bench.py hbm``) on commit 8e2ddcc. The left half is the first 5 ns, the right half the whole
 1.5 us run, and the red trace is the same network's current into a short (1.22 A peak, 8.66 ns rise).
 
-The timings below and the table of the next section come from one run on the extracted leaves,
-``signoff sim signoff/jalon_clamp.toml hbm hbm_levels pulse ramp timer idd leak --samples 2 -j 2`` on commit
-71875b2, whose circuits are those of the results run in the README. At tt the rail passes 1 V 0.51 ns into
-the event, the array carries 0.2 A 0.33 ns later, and GATE reaches 1.2 V 0.38 ns after the rail passed 1 V.
-The peak of the whole event comes within the first 5 ns at every corner, as a race between INV3's PMOS
-charging the array's gate and the rail charging its 20 pF. After it the rail follows the network's current
-down through the array at full gate, and so it falls below the release level. A few hundred nanoseconds into
-the event the latch lets go, and the regulator lifts the rail to its regulating level and holds it there to
-the end of the run.
+The timings below and the table of the section after next come from the README's results run (the
+clean-clone CI run of commit 8e35ef2). At tt the rail passes 1 V 0.51 ns into the event, the array carries
+0.2 A 0.34 ns later, and GATE reaches 1.2 V 0.39 ns after the rail passed 1 V. The peak of the whole event
+comes within the first nanosecond at every corner, as a race between MP4 charging the array's gate and the
+rail charging its 20 pF. After it the rail follows the network's current down through the array at full
+gate. At tt the full-gate rail sits near V_reg from the start, so the regulator disables the latch and TRIG
+falls about 25 ns into the event. The armed regulator then keeps GATE at the rail while the rail is above
+V_reg, holds the rail at V_reg as the current falls, and disarms itself once the current has gone.
 
 TLP I-V
 -------
@@ -143,15 +142,15 @@ TLP I-V
 The TLP bench drives the unpowered rail from a 50 Ohm source with ten stepped 100 ns current pulses with
 10 ns edges, from 0.1 to 2 A, and the extractor (jalon/tlp.py) averages each pulse's voltage and current over
 70 % to 90 % of its flat top. Each point of the curve is one pulse. The figure comes from the extracted
-leaves, ``make tlp_plot`` (the tlp bench at tt and weak_hot) on commit bc8c57b, whose circuits are those of
-the table above. From 0.5 to 1.5 A the slope resistance is 0.446 Ohm at tt and 0.708 Ohm at weak_hot, and
-the fitted line reaches 1.98 V (tt) and 2.30 V (weak_hot) at the 2 kV network's 1.33 A peak. At 2 A the rail
-stands at 2.38 V at tt and 2.83 V at weak_hot.
+leaves, ``make tlp_plot`` (the tlp bench at tt and weak_hot) on commit 4ca0d23, whose circuits are those of
+the table above. From 0.5 to 1.5 A the slope resistance is 0.368 Ohm at tt and 0.620 Ohm at weak_hot, and
+the fitted line reaches 1.91 V (tt) and 2.25 V (weak_hot) at the 2 kV network's 1.33 A peak. At 2 A the rail
+stands at 2.38 V at tt and 2.82 V at weak_hot.
 
-The open points are not quasi-static. Up to about 0.6 A at tt (0.4 A at weak_hot) the array at full gate
-holds the rail near the release level, so the latch lets go 25 to 55 ns into the pulse and the regulator
-takes over, and the rail still climbs by 77 to 149 mV through the window. These points belong to the
-clamp's tail and are marked as such (the project row tlp_settled, listed as unmet).
+The open points are not quasi-static. At 0.11 A at tt (0.11 and 0.21 A at weak_hot) the array at full gate
+holds the rail well under V_reg, so the regulator takes over at the pulse's start, and the rail is still
+climbing to V_reg through the window, by 112 to 170 mV. These points belong to the clamp's tail and are
+marked as such (the project row tlp_settled, listed as unmet).
 
 Peak rail against HBM level
 ---------------------------
@@ -171,47 +170,50 @@ from the run named under HBM waveform (the hbm bench for 2 kV).
      - strong_cold
      - strong_hot
    * - 0.1 kV
-     - 1.438
-     - 1.605
-     - 1.523
-     - 1.333
-     - 1.240
+     - 1.753
+     - 1.954
+     - 2.168
+     - 1.600
+     - 1.633
    * - 0.25 kV
-     - 1.856
-     - 2.139
-     - 1.953
-     - 1.767
-     - 1.413
+     - 1.754
+     - 1.955
+     - 2.165
+     - 1.601
+     - 1.638
    * - 0.5 kV
-     - 1.821
-     - 2.110
-     - 1.920
-     - 1.725
-     - 1.574
+     - 1.754
+     - 1.955
+     - 2.164
+     - 1.602
+     - 1.639
    * - 1 kV
-     - 1.911
-     - 2.066
-     - 2.113
-     - 1.735
-     - 1.770
+     - 1.925
+     - 2.078
+     - 2.163
+     - 1.750
+     - 1.784
    * - 2 kV
-     - 2.122
-     - 2.270
-     - 2.376
-     - 1.915
-     - 2.007
+     - 2.141
+     - 2.289
+     - 2.398
+     - 1.930
+     - 2.024
 
-At four corners the 0.25 kV discharge peaks higher than the 0.5 kV one. This was not traced by waveform.
-Every level stays at least 0.9 V under the 3.3 V limit.
+Up to 0.5 kV the peak does not come from the first nanosecond but from the tail, where the rail climbs to
+V_reg after the hand-over and overshoots it (by about 0.1 V at tt and 0.35 V at weak_hot, against the hold
+bench's v_reg), so it hardly depends on the level. At weak_hot the small discharges peak at 2.17 V, above
+the 1 kV one. Every level stays at least 0.9 V
+under the 3.3 V limit.
 
 .. image:: img/model_hbm_levels.png
    :alt: peak rail voltage against HBM level, from the model
 
 The figure comes from the fitted model (doc/model.rst), fitted at tt by the model bench and discharged from
 0.1 to 2 kV by ``make model_sweeps``, with the transistors' own peaks at tt beside it. At 2 kV the model
-gives 2.100 V against 2.121 V on the extracted leaves, which is the row model_agreement (1.0 %). Below 1 kV
-the peak comes from the regulator's tail, which the model follows only roughly, and the model reads 6 to
-14 % off the transistors there (doc/model_sweeps.rst gives every level).
+gives 2.102 V against 2.141 V on the extracted leaves, which is the row model_agreement (1.8 %). Below 1 kV
+the peak comes from the regulator's tail, which the model follows only roughly, and the model reads 4.5 to
+28 % under the transistors there (doc/model_sweeps.rst gives every level).
 
 False triggering on power-up
 ----------------------------

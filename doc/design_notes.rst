@@ -261,6 +261,16 @@ weak_cold rose to 1.997 V against stair_level's 2.0 V. MS is 3.9u/4u, with v_reg
 on either state. The bench steers it with .nodeset and checks that ARM is up, and at weak_cold only a guess of
 the rail near its V_reg of about 1.9 V lands on the armed state. The bench now tries 1.7, 1.9 and 1.5 V in turn.
 
+**The latch sets only where the rail passes V_reg early.** The latch enable rises once the rail is above
+V_reg, and M_FB must then catch RC before the timer has lifted it towards INV1's trip. In a 2 kV discharge
+into 20 pF the array at full gate holds the rail near or under V_reg for the first 20 ns at tt, so the
+enable rises late and TRIG falls about 25 ns into the event (hbm bench at tt, extracted leaves, inner nodes
+written out). The armed regulator then holds GATE at the rail while the rail is above V_reg and regulates
+it once the current has fallen, so the clamp stays on and the peaks are those of the README. The hold bench
+therefore sets the latch with a 1 ns edge to 2.5 V, where the rail passes V_reg within a nanosecond. On its
+earlier 5 ns edge the latch did not set at tt on the extracted leaves, and the combined release level could
+not be read at the weak corners.
+
 **tlp_settled misses at 0.1 and 0.2 A.** At these currents the full-gate rail lies 0.7 to 0.85 V under V_reg,
 so the hand-over starts with the pulse and the rail then climbs to V_reg at MRN's current over C_F and C_GD,
 about 8 V/us at weak_hot. It is still climbing in the 70 to 90 % window of a 100 ns pulse: one point at tt

@@ -102,6 +102,8 @@ tied to the rail conducts 10 mA.
 Rows
 ----
 
+The figures are those of the README's results run (the clean-clone CI run of commit 8e35ef2).
+
 .. list-table::
    :header-rows: 1
    :widths: 22 38 20 20
@@ -111,9 +113,9 @@ Rows
      - Limit
      - tt
    * - model_agreement
-     - peak rail voltage under 2 kV HBM, model against the transistors (2.100 against 2.121 V)
+     - peak rail voltage under 2 kV HBM, model against the transistors (2.102 against 2.141 V)
      - at most 5 %
-     - 1.02 %
+     - 1.80 %
    * - trigger_threshold
      - fitted threshold
      - 13.9 to 500 V/us
@@ -121,7 +123,7 @@ Rows
    * - trigger_spread
      - fitted threshold at four mismatch seeds
      - 13.9 to 500 V/us
-     - 33.5 to 33.7 V/us
+     - 33.2 to 33.9 V/us
 
 At 2 kV the rail peaks 0.84 ns into the event, before the driver has pulled the gate up. Up to then the
 gate rises with the rail through its coupling alone (about half the rail), and the array takes over the
@@ -133,14 +135,15 @@ model bench (``signoff sim signoff/jalon_clamp.toml model --corner strong_hot,st
 4c8b23a, extracted leaves) found the lowest threshold at strong_hot (16.0 V/us, strong_cold 25.1 V/us),
 so tt must stand at 6.6 V/us times 33.7 / 16.0, or 13.9 V/us. The ceiling of 500 V/us is the average slope at which a 0.1 kV
 discharge lifts the unclamped rail to 1.32 V. Note that the search itself only reaches 66 V/us (the 20 ns
-ramp), and a trigger that does not fire there fails the bench. At the four seeds of trigger_spread every
-search ends in the same bisection step as at tt (fired at 39.0 ns, held at 39.5 ns), so the figure is
-interpolated inside that step in log current at the 50 mA criterion, and the seeds read 33.5 to 33.7 V/us
-(0.5 %).
+ramp), and a trigger that does not fire there fails the bench. At the five runs of the results run (tt and
+four seeds) the searches end in the same bisection step as at tt (fired at 39.0 ns, held at 39.5 ns) or in a
+neighbouring one (fired at 38.5 or 39.5 ns), the figure is interpolated inside that step in log current at
+the 50 mA criterion, and the seeds read 33.2 to 33.9 V/us (2 %).
 
 The planted fault tests/faults/rt_rhigh.patch draws R_T from rhigh. The timer then reads 257 ns and
-the threshold 4.62 V/us at tt (the fault's run in CI), and trigger_threshold fails. The same fault moves V_rel to 1.24 V, below
-the top of the supply range.
+the threshold 4.62 V/us at tt (the fault's run in the results run), and trigger_threshold fails. In revision 2
+the same fault moved V_rel to 1.24 V. In revision 3 the combined release level stays at 1.73 V, because the
+regulator's latch enable lets go at V_reg (1.66 V) whatever R_T does.
 
 Limits of the model
 -------------------

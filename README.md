@@ -4,7 +4,7 @@ jalon-clamp is the power-rail ESD clamp for the 1.2 V core supply of SG13G2 chip
 fast edge of a discharge, a first-stage inverter fires the trigger, and a two-stage tapered driver turns on
 7200 um of sg13_hv NMOS between VDD and VSS. A long, weak feedback NMOS then holds the RC node low, so the
 clamp stays on while the rail is above the regulator's level V_reg. Once the array at full gate no longer holds
-the rail above V_reg, the regulator disables the latch and holds the rail near V_reg (1.42 to 1.84 V over the
+the rail above V_reg, the regulator disables the latch and holds the rail near V_reg (1.41 to 1.84 V over the
 corners and seeds) while the tail current still flows. The regulator is armed only by the trigger, so without
 an event it is off and GATE is held down. M_FB alone still loses on a rail held at 1.32 V, so the clamp lets go
 of a powered rail even without the regulator. All MOS are sg13_hv, the timer is rppd and cap_cmim, and every
@@ -38,7 +38,7 @@ VSS, and GATE follows through INV2 and MP4 well inside the first nanosecond. TRI
 and enables the regulator's gain stage. While the rail is above V_reg, REGN is low, the latch enable RSTN is
 high and M_FB holds RC low, so MP4 holds GATE at the rail. When the current falls so far that the array at full
 gate pulls the rail below V_reg, REGN rises, RSTN falls and switches M_FB's source off, and the PMOS pair in
-trigger_stage helps R_T lift RC, so TRIG falls 20 to 45 ns after the step. From then on only the regulator
+trigger_stage helps R_T lift RC, so TRIG falls 20 to 47 ns after the step. From then on only the regulator
 acts. MS compares the divider's tap with its own threshold, and its load's two taps drive the weak PMOS MR from
 VDD and the NMOS MRN to VSS, so GATE settles where the rail sits at V_reg. C_F and the array's gate-drain
 capacitance carry the rail's movement straight onto GATE, which is the loop's proportional path. Once the
@@ -57,10 +57,7 @@ step down pulls the rail to about 1 V until MRN has lowered GATE, and the rail t
 ## Results
 
 Every figure below comes from the run `signoff run signoff/jalon_clamp.toml` that `.ci/run` made on a clean
-clone of commit 875bada on 2026-12-25, with an empty HOME. The clean-clone run of commit 3a6c66d gave the
-same figures, and the commits between them raised the floor of the two trigger rows from 13.8 to 13.9 V/us
-and made the leaf scripts load the kit's PCells one process at a time. The clean-clone run of 632393b,
-after the model bench came to read its TLP waveform once, gave the same figures again. The transistor figures come from the extracted
+clone of commit 8e35ef2 on 2026-12-25, with an empty HOME. The transistor figures come from the extracted
 leaves (all four drawn leaves extracted, capacitance only, with the hand-computed wiring resistance of
 jalon_clamp.sp). The model bench's figures come from the Python model, which that bench fits from its own
 block runs of the same extracted leaves. Worst is the corner (and seed) that sets the figure. Only
@@ -70,34 +67,39 @@ run's spec/values.csv.
 
 | Row | Figure | Limit | Worst corner | Met | Source |
 |---|---|---|---|---|---|
-| function_tt | 2.1215 V | at most 3.3 V | tt | yes | extracted |
-| hbm_peak | 2.3763 V (1.9151 to 2.3763) | at most 3.3 V | weak_hot | yes | extracted |
-| pulse_peak | 2.0559 V (1.6975 to 2.0559) | at most 3.3 V | weak_hot | yes | extracted |
-| loop_ripple | 0.13162 V (0.055104 to 0.13162) | at most 0.1 V | strong_hot | no, pending | extracted |
-| ramp_current | 0.15731 mA (0.030412 to 0.15731) | at most 1 mA | strong_hot sample 10 | yes | extracted |
-| release_current | 0.41463 uA (0.0092676 to 0.41463) | at most 10 uA | strong_hot sample 8 | yes | extracted |
-| idd_tt | 0.28439 uA | at most 1 uA | tt | yes | extracted |
-| leak_hot | 4.3736 uA | at most 20 uA | strong_hot | yes | extracted |
-| model_agreement | 1.0222 % | at most 5 % | tt | yes | model |
+| function_tt | 2.1409 V | at most 3.3 V | tt | yes | extracted |
+| hbm_peak | 2.3984 V (1.9297 to 2.3984) | at most 3.3 V | weak_hot | yes | extracted |
+| pulse_peak | 2.0721 V (1.7102 to 2.0721) | at most 3.3 V | weak_hot | yes | extracted |
+| loop_ripple | 0.044314 V (0.026889 to 0.044314) | at most 0.1 V | strong_hot | yes | extracted |
+| ramp_current | 0.10787 mA (0.03743 to 0.10787) | at most 1 mA | strong_cold sample 6 | yes | extracted |
+| release_current | -0.0002675 uA (-0.0017633 to -0.0002675) | at most 10 uA | weak_hot sample 6 | yes | extracted |
+| idd_tt | 0.061686 uA | at most 1 uA | tt | yes | extracted |
+| leak_hot | 0.4213 uA | at most 20 uA | strong_hot | yes | extracted |
+| model_agreement | 1.7989 % | at most 5 % | tt | yes | model |
 | rc_product | 40.495 ns | at most 100 ns | tt | yes | extracted |
-| ramp200_current (stretch) | 7.8118 mA (0.10281 to 7.8118) | at most 1 mA | strong_hot | no (stretch, printed) | extracted |
-| hbm_peak_3v0 (stretch) | 2.1215 V | at most 3 V | tt | yes | extracted |
-| hold_window | 1.8777 V (1.4631 to 1.8777) | at least 1.32, at most 2 V | weak_hot sample 4 | yes | extracted |
-| trip_order | 0.051682 V (0.051682 to 0.10787) | at least 0.02 V | strong_cold sample 10 | yes | extracted |
-| v_reg | 1.9267 V (1.4334 to 1.9267) | at least 1.4, at most 1.95 V | weak_cold sample 2 | yes | extracted |
-| hbm_short_rise | 8.6607 ns | at least 2, at most 10 ns | tt | yes | extracted |
-| hbm_fast_peak (stretch) | 3.1646 V (2.4163 to 3.1646) | at most 3.3 V | weak_hot | yes | extracted |
-| stair_peak | 2.2069 V (1.8056 to 2.2069) | at most 3.3 V | weak_cold | yes | extracted |
-| stair_level | 1.9784 V (1.4833 to 1.9784) | at most 2 V | weak_cold | yes | extracted |
-| gate_route_skew | 15.33 ps (5.794 to 15.33) | at most 30 ps | strong_hot | yes | extracted |
-| release_fired | 1.3431 V (1.3431 to 1.6223) | at least 1 V | strong_cold sample 6 | yes | extracted |
-| hbm_levels | 2.139 V (1.7668 to 2.139) | at most 3.3 V | weak_cold | yes | extracted |
-| loop_pm | 109.91 deg (109.91 to 112.61) | at least 45 deg | strong_cold | yes | extracted |
-| tlp_r_on | 0.70817 Ohm (0.44615 to 0.70817) | at most 1 Ohm | weak_hot | yes | extracted |
-| tlp_hbm_v | 2.2992 V (1.9784 to 2.2992) | at most 3.3 V | weak_hot | yes | extracted |
-| tlp_settled | 4 points (3 to 4) | at most 0 points | tt | no, pending | extracted |
-| trigger_threshold | 33.656 V/us | at least 13.9, at most 500 V/us | tt | yes | model |
-| trigger_spread | 33.545 V/us (33.545 to 33.719) | at least 13.9, at most 500 V/us | tt sample 4 | yes | model |
+| ramp200_current (stretch) | 0.36547 mA (0.21395 to 0.36547) | at most 1 mA | strong_hot | yes | extracted |
+| hbm_peak_3v0 (stretch) | 2.1409 V | at most 3 V | tt | yes | extracted |
+| hold_window | 1.9453 V (1.5252 to 1.9453) | at least 1.32, at most 2 V | weak_hot sample 4 | yes | extracted |
+| v_rel_fb | 1.9365 V (1.5166 to 1.9365) | at least 1.32, at most 2 V | weak_hot sample 6 | yes | extracted |
+| trip_order | 0.052801 V (0.052801 to 0.11534) | at least 0.02 V | strong_cold sample 7 | yes | extracted |
+| v_reg | 1.4146 V (1.4146 to 1.8373) | at least 1.4, at most 1.95 V | strong_hot sample 6 | yes | extracted |
+| reg_off | 5.4e-05 V (1.5e-05 to 5.4e-05) | at most 0.15 V | strong_hot sample 3 | yes | extracted |
+| overshoot_current | 2.1768 uA (1.6591 to 2.1768) | at most 20 uA | strong_hot | yes | extracted |
+| hbm_short_rise | 8.6574 ns | at least 2, at most 10 ns | tt | yes | extracted |
+| hbm_fast_peak (stretch) | 3.1966 V (2.4438 to 3.1966) | at most 3.3 V | weak_hot | yes | extracted |
+| stair_peak | 2.072 V (1.7101 to 2.072) | at most 3.3 V | weak_hot | yes | extracted |
+| stair_level | 1.9951 V (1.5629 to 1.9951) | at most 2 V | weak_hot | yes | extracted |
+| gate_route_skew | 16.195 ps (5.822 to 16.195) | at most 30 ps | strong_hot | yes | extracted |
+| handover | 47.344 ns (20.167 to 47.344) | at most 50 ns | strong_hot | yes | extracted |
+| release_fired | 1.3756 V (1.3756 to 1.5672) | at least 1 V | strong_cold sample 4 | yes | extracted |
+| hbm_levels | 2.1675 V (1.7499 to 2.1675) | at most 3.3 V | weak_hot | yes | extracted |
+| loop_pm | 109.92 deg (109.92 to 112.95) | at least 45 deg | strong_cold | yes | extracted |
+| loop_pm_1n | 96.61 deg (96.61 to 112.21) | at least 45 deg | weak_hot cload=1n | yes | extracted |
+| tlp_r_on | 0.61992 Ohm (0.36805 to 0.61992) | at most 1 Ohm | weak_hot | yes | extracted |
+| tlp_hbm_v | 2.2454 V (1.9067 to 2.2454) | at most 3.3 V | weak_hot | yes | extracted |
+| tlp_settled | 2 points (1 to 2) | at most 0 points | weak_hot | no, pending | extracted |
+| trigger_threshold | 33.703 V/us | at least 13.9, at most 500 V/us | tt | yes | model |
+| trigger_spread | 33.239 V/us (33.239 to 33.9) | at least 13.9, at most 500 V/us | tt sample 1 | yes | model |
 
 Each drawn leaf also passes its own configuration (`signoff run signoff/LEAF.toml` in the same CI run):
 zero DRC errors, an LVS match, and its one row.
@@ -105,30 +107,33 @@ zero DRC errors, an LVS match, and its one row.
 | Leaf | Row | Figure | Limit | Source |
 |---|---|---|---|---|
 | rc_timer | rc_ns | 40.495 ns | at least 35, at most 45 ns | extracted |
-| trigger_stage | trip_gap | 0.051519 V (0.051519 to 0.1047) | at least 0.02 V | extracted |
-| driver | tap_flat | 4.0041 % (3.0498 to 4.0041) | at most 5 % | extracted |
+| trigger_stage | trip_gap | 0.046253 V (0.046253 to 0.10988) | at least 0.02 V | extracted |
+| driver | tap_flat | 4.1993 % (2.9601 to 4.1993) | at most 5 % | extracted |
 | clamp_slice | slice_ron | 6.4624 Ohm (3.036 to 6.4624) | at most 8 Ohm | extracted |
 
 The three planted faults are caught in the same run. The regulator's gain-stage NMOS at minimum length
-(`tests/faults/ms_min_length.patch`) raises the supply current on a 1.2 V rail above idd_tt's limit (1.36 uA
-in the fault's run), and the slice drawn without its tie ring (`tests/faults/slice_tie_ring.patch`) fails
-the kit's DRC (LU.b). R_T drawn from rhigh in place of rppd (`tests/faults/rt_rhigh.patch`) slows the timer
-about six times (257 ns), so the model's fitted trigger threshold falls to 4.62 V/us, under the 13.9 V/us
-floor of trigger_threshold.
+(`tests/faults/ms_min_length.patch`) puts V_reg under 1.2 V, so after the idd bench's fast power-up the armed
+regulator holds GATE up against the supply and idd_tt reads 196 mA in the fault's run. The slice drawn
+without its tie ring (`tests/faults/slice_tie_ring.patch`) fails the kit's DRC (LU.b). R_T drawn from rhigh
+in place of rppd (`tests/faults/rt_rhigh.patch`) slows the timer about six times, so the model's fitted
+trigger threshold falls to 4.62 V/us, under the 13.9 V/us floor of trigger_threshold.
 
-The model puts the 2 kV peak at tt at 2.100 V against the extracted transistors' 2.121 V, so
-model_agreement reads 1.02 % against its 5 %. Its trigger threshold, the ramp rate to 1.32 V that fires the
-trigger, is 33.7 V/us at tt and moves by 0.5 % over four mismatch seeds (trigger_spread). doc/model.rst
-describes the model, and doc/model_sweeps.rst gives its sweeps over temperature and HBM level.
+The model puts the 2 kV peak at tt at 2.102 V against the extracted transistors' 2.141 V, so
+model_agreement reads 1.80 % against its 5 %. Its trigger threshold, the ramp rate to 1.32 V that fires the
+trigger, is 33.7 V/us at tt and reads 33.2 to 33.9 V/us over four mismatch seeds (trigger_spread).
+doc/model.rst describes the model, and doc/model_sweeps.rst gives its sweeps over temperature and HBM level.
 
-loop_ripple is missed on the extracted leaves at strong_hot and weak_hot, while it was met at every corner on
-the schematic. It is no limit cycle (loop_pm is 110 degrees at every corner). At strong_hot a waveform shows
-the hand-over from latch to regulator settling inside the row's 200 ns window, and the design notes give it
-with the attempts.
-ramp200_current, a stretch row, is missed at strong_cold (1.26 mA) and strong_hot (7.81 mA). The 200 ns ramp to
-1.32 V lifts GATE to 0.55 to 0.59 V at every corner without firing the trigger (the bench's gate_peak_v), and
-the fast array conducts 1.3 to 7.8 mA at that gate voltage. Revision 1 missed it too (1.062 mA at
-strong_hot). doc/crossings.rst gives the rows at the crossings of the ranges.
+Revision 3 meets loop_ripple at every corner (0.027 to 0.044 V) and the stretch row ramp200_current (at most
+0.37 mA, revision 2 read 7.81 mA at strong_hot). The hand-over after the step that takes the full-gate rail
+under V_reg ends 20 to 47 ns after the step (handover), and the loop keeps about 110 degrees of margin with
+20 pF and 97 degrees or more with 1 nF on the rail. Without an event the regulator is off: REGN sits within 60 uV
+of a 1.32 V rail (reg_off), and a supply lifted to 1.45 V draws at most 2.2 uA (overshoot_current). The
+idle current fell from 0.28 to 0.06 uA at tt and from 4.37 to 0.42 uA at strong_hot. stair_level reads
+1.995 V at weak_hot against its 2.0 V, the thinnest margin of the run. On a slow edge, such as the
+staircase's 10 ns edge or a 2 kV discharge into 20 pF, the full-gate rail stays under V_reg while RC rises,
+so the latch does not set and the regulator holds the clamp on alone. tlp_settled is missed at its low
+points (below), and doc/crossings.rst gives the rows at the crossings of the ranges, where handover misses
+at sf_wcs_hot (53.6 ns).
 
 ### TLP I-V
 
@@ -143,23 +148,23 @@ network peaks at 1.33 A, and from a holding level at the 1.95 V top of v_reg the
 
 | Row | tt | weak_hot | Limit | Met |
 |---|---|---|---|---|
-| tlp_r_on | 0.446 Ohm | 0.708 Ohm | at most 1.0 Ohm | yes |
-| tlp_hbm_v | 1.978 V | 2.299 V | at most 3.3 V | yes |
-| tlp_settled | 4 points | 3 points | at most 0 | no, pending |
+| tlp_r_on | 0.368 Ohm | 0.620 Ohm | at most 1.0 Ohm | yes |
+| tlp_hbm_v | 1.907 V | 2.245 V | at most 3.3 V | yes |
+| tlp_settled | 1 point | 2 points | at most 0 | no, pending |
 
 ![TLP I-V at tt and weak_hot](doc/img/tlp_iv.png)
 
 The plot comes from the extracted leaves, `make tlp_plot` (signoff sim of the tlp bench at tt and weak_hot)
-on commit bc8c57b, and the results run (875bada) gave the same figures as the table. The tlp bench runs at
+on commit 4ca0d23, and the results run (8e35ef2) gave the same figures as the table. The tlp bench runs at
 tt and weak_hot only.
 
-The points up to 0.6 A at tt (0.4 A at weak_hot) are not quasi-static. At tt and up to 1 A the latch does not
-hold through the pulse, because M_FB cannot hold RC low at that rail, so the timer charges RC and TRIG falls
-25 to 55 ns into the pulse. The regulator then lowers GATE slowly, and the rail climbs by 77 to 149 mV
-through the window. At 1.2 A and above TRIG stays high and the top is flat. We ran the same deck once at tt outside CI with its levels in
-falling order and RC, TRIG and GATE written out. Its waveforms show this drift and no limit cycle, and its
-points agree with the rising order within 3.1 mV (slope 0.445 Ohm), so the gaps are long enough for the clamp
-to reset.
+The lowest point at tt (0.11 A) and the two lowest at weak_hot (0.11 and 0.21 A) are not quasi-static. At
+these currents the array at full gate holds the rail 0.7 to 0.85 V under V_reg, so the regulator disables
+the latch at the pulse's start and TRIG falls about 20 ns in. MRN then lowers GATE, and the rail climbs
+towards V_reg at MRN's current over C_F and the array's C_GD (about 8 V/us at weak_hot), still inside the
+70 to 90 % window (122 mV at tt, 170 and 112 mV at weak_hot). From 0.4 A up every point is quasi-static. A stronger
+MRN settled the point at tt but raised the climb to 49 V/us at weak_cold, against the architecture's bound
+of 10 V/us, and the design notes give the attempts.
 
 ## Layout
 
@@ -226,38 +231,37 @@ install script and then `make test`.
 ## CPU time
 
 The longest run of each bench, rerun on its own with `scripts/bench_cpu.py --only BENCH/RUN` on one thread,
-on the extracted leaves. The deck benches other than tlp were timed on the folders of the clean-clone run of
-commit 526c7b7, and their decks and circuits have not changed since. The tlp runs were timed on the folders
-of the clean-clone run of 3a6c66d. The model bench is a command, so its figure is the CPU time that the
-command itself reports (cpu_s, its own and its ngspice runs') in that run. Budget: a release run at most
-100 s, the whole signoff run at most 15 minutes on 8 cores.
+on the extracted leaves, in the folders of the results run (8e35ef2). Where a bench has many runs, the run
+that was longest in revision 2 was timed, and for stability, loop and overshoot (new or changed in revision 3)
+every run of stability and overshoot and six of the ten loop runs. The model bench is a command, so its figure
+is the CPU time that the command itself reports (cpu_s, its own and its ngspice runs') in that run. Budget: a
+release run at most 100 s, the whole signoff run at most 15 minutes on 8 cores.
 
 | Bench | Runs | Longest run | CPU (s) |
 |---|---|---|---|
-| hbm | 5 | strong_hot | 13.0 |
-| hbm_levels | 5 | strong_hot | 47.6 |
-| hbm_fast | 5 | weak_cold | 15.9 |
-| pulse | 5 | weak_cold | 20.6 |
-| stability | 5 | tt | 102.1 |
-| ramp | 50 | tt, seed 1 | 10.7 |
-| ramp200 | 5 | strong_hot | 14.5 |
-| release | 50 | weak_cold, seed 3 | 79.2 |
-| hold | 50 | tt, seed 4 | 71.0 |
-| loop | 5 | weak_cold | 62.2 |
-| timer | 1 | tt | 0.3 |
-| idd | 1 | tt | 13.3 |
-| leak | 1 | strong_hot | 14.7 |
-| tlp | 2 | weak_hot | 51.2 |
-| model | 5 | tt | 94.8 |
+| hbm | 5 | strong_hot | 9.7 |
+| hbm_levels | 5 | strong_hot | 30.1 |
+| hbm_fast | 5 | weak_cold | 10.4 |
+| pulse | 5 | weak_cold | 13.2 |
+| stability | 5 | weak_cold | 71.9 |
+| ramp | 50 | tt, seed 1 | 8.7 |
+| ramp200 | 5 | strong_hot | 8.7 |
+| release | 50 | tt, seed 1 | 58.7 |
+| hold | 50 | strong_hot, seed 1 | 54.5 |
+| loop | 10 | weak_cold, 1 nF | 53.7 |
+| overshoot | 5 | tt | 6.2 |
+| timer | 1 | tt | 0.2 |
+| idd | 1 | tt | 9.5 |
+| leak | 1 | strong_hot | 9.1 |
+| tlp | 2 | weak_hot | 62.4 |
+| model | 5 | tt | 94.2 |
 
-The whole clean-clone `.ci/run` of commit 3a6c66d took 16 min 44 s of wall time on 8 cores (110
-CPU-minutes, with the leaves' own configurations, DRC, LVS, extraction, the three planted faults, the Python
-set-up and pytest). The results run of 875bada, with the same benches, took 24 min 2 s (160 CPU-minutes),
-and the run of 632393b 28 min 6 s (186 CPU-minutes). The machine ran slower then, since the same model run
-reported 154 and 168 CPU-seconds against 95. The release run
-is inside its budget at 79 s, and the whole run misses its 15 minutes, which signoff/pending lists. Most of
-the time goes to the 50 hold runs and the 50 release runs (about 53 and 51 CPU-minutes by the folders'
-times of the run of 526c7b7).
+The whole clean-clone `.ci/run` of commit 8e35ef2 took 20 min 30 s of wall time on 8 cores and 139
+CPU-minutes of user time, with the leaves' own configurations, DRC, LVS, extraction, the three planted faults,
+the Python set-up and pytest. Revision 2's runs took 16 min 44 s to 28 min 6 s (110 to 186 CPU-minutes). The
+hold bench now sweeps only down (101 us of simulated time against 171 us), and the loop bench runs four
+levels with two loads. The release runs are inside their budget at 59 s, and the whole run misses its
+15 minutes, which signoff/pending lists.
 
 ## Documents
 
