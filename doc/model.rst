@@ -142,8 +142,9 @@ the 50 mA criterion, and the seeds read 33.2 to 33.9 V/us (2 %).
 
 The planted fault tests/faults/rt_rhigh.patch draws R_T from rhigh. The timer then reads 257 ns and
 the threshold 4.62 V/us at tt (the fault's run in the results run), and trigger_threshold fails. In revision 2
-the same fault moved V_rel to 1.24 V. In revision 3 the combined release level stays at 1.73 V, because the
-regulator's latch enable lets go at V_reg (1.66 V) whatever R_T does.
+the same fault moved V_rel to 1.24 V. In revision 3 the fault's run reads a combined release level of
+1.73 V, as the run without the fault does, since the regulator's latch enable now lets the latch go near the
+regulator's own level.
 
 Limits of the model
 -------------------
