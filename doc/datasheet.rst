@@ -300,15 +300,15 @@ as a budget on R_bus, the VDD and VSS paths from the pads to the clamp added tog
 
 .. math::
 
-   R_{bus} \le \frac{3.3\,V - 2.376\,V}{1.22\,A} = 0.76\,\Omega
+   R_{bus} \le \frac{3.3\,V - 2.398\,V}{1.22\,A} = 0.74\,\Omega
 
 The sum is pessimistic, because the peak at the clamp comes in the first nanosecond, while the network's
 current is still a fraction of its peak, and the current peaks later, when the rail sits well below its
 peak. The array's own wiring is already inside the measured peak. The top-level netlist
 (cells/jalon_clamp.sp) computes it by hand from the floor plan as 27.7 mOhm on VDD and 33.1 mOhm on VSS at
 27 C, from the pins to the farthest slice at equal slice currents (82.8 mOhm together at 125 C). The
-0.76 Ohm is on top of that. As an example, TopMetal2 (about 15 mOhm a square at 125 C) allows about 25
-squares on each of VDD and VSS, which is a 20 um wide bus of about 500 um each way.
+0.74 Ohm is on top of that. As an example, TopMetal2 (about 15 mOhm a square at 125 C) allows about 24
+squares on each of VDD and VSS, which is a 20 um wide bus of about 490 um each way.
 
 Rail capacitance
 ~~~~~~~~~~~~~~~~

@@ -250,7 +250,11 @@ stretched the hand-over at strong_hot to 116 ns, so it went back.
 latch had half caught RC creeps from about 0.6 V to INV1's trip: handover read 55 ns at tt and 64 ns at
 strong_hot. The PMOS pair (XMPU1 on ARMB, XMPU2 on RSTN, 1u/0.5u each) pulls RC up while the clamp is armed and
 the latch disabled, and handover reads 20 to 44 ns at the five corners. It cannot act on a powered rail
-without an event, where ARMB is high, and in an event it is on only until RSTN rises, a few nanoseconds.
+without an event, where ARMB is high, and in an event it is on only until RSTN rises. On the extracted leaves
+handover reads 20 to 47 ns at the five corners and 53.6 ns at the crossing sf_wcs_hot (doc/crossings.rst).
+A pair of 2u/0.5u shortened it there from 43 to 37 ns on the schematic, but stretched the hand-over at
+strong_hot to 71 ns, because the stronger pull-up on the staircase's slow first edge left the latch half set,
+so 1u/0.5u stays and the crossing is listed.
 
 **V_reg fell under 1.40 V at strong_hot.** Doubling MS to 4.4u/4u with the smaller load put v_reg at 1.35 to
 1.38 V at strong_hot on 10 seeds. At 3.6u it read 1.47 to 1.50 V there, but the staircase's 20 mA level at
