@@ -12,7 +12,7 @@ on through a discharge, so a long, weak feedback NMOS latches the trigger while 
 regulator's level V_reg. The trigger also arms a regulator in the driver. Once the array at full gate pulls
 the rail below V_reg, the regulator disables the latch and holds the rail at V_reg (the row v_reg) while the
 tail current still flows, and once the current has gone it disarms itself. Without an event the regulator
-stays disarmed, so a supply that drifts above V_reg draws nothing. On a rail held at 1.32 V the latch alone
+stays disarmed, so a supply that drifts above V_reg draws only leakage. On a rail held at 1.32 V the latch alone
 also loses against the timer's resistor (the row v_rel_fb), and on a slow power-up the RC node follows the
 rail, so the clamp stays off.
 

@@ -44,7 +44,7 @@ VDD and the NMOS MRN to VSS, so GATE settles where the rail sits at V_reg. C_F a
 capacitance carry the rail's movement straight onto GATE, which is the loop's proportional path. Once the
 current has gone, the rail falls below V_reg with GATE down, the flag clears, the gain stage is switched off
 and MOFF holds GATE at VSS. On a powered rail without an event the flag stays clear, so REGN sits at the rail,
-MR is off, and a supply that drifts above V_reg draws nothing (overshoot_current).
+MR is off, and a supply that drifts above V_reg draws only the leakage (overshoot_current).
 
 ![2 kV HBM at tt](doc/img/hbm_tt.png)
 
