@@ -280,7 +280,10 @@ so the hand-over starts with the pulse and the rail then climbs to V_reg at MRN'
 about 8 V/us at weak_hot. It is still climbing in the 70 to 90 % window of a 100 ns pulse: one point at tt
 (0.1 A, 98 mV) and two at weak_hot (0.1 and 0.2 A, 151 and 101 mV) swing by more than 5 %. An MRN of 8u/0.5u
 settled the point at tt and one at weak_hot, but its climb reached 49 V/us at weak_cold, stair_level reached
-1.995 V at weak_hot and the loop bench's operating point failed at weak_cold with 1 nF, so 4u/0.5u stays.
+1.995 V at weak_hot and the loop bench's operating point failed at weak_cold with 1 nF. A third attempt at
+6u/0.5u also settled the point at tt and left one at weak_hot, with the climb at 39 V/us, stair_level at
+1.983 V on the schematic (the extracted leaves read about 0.03 V higher) and the same operating-point
+failure, so 4u/0.5u stays. All three ran on the schematic at the five corners (tlp, stability and loop).
 The architecture bounds the climb at 10 V/us, and at that rate the 0.85 V climb at weak_hot takes 85 ns,
 longer than a pulse's 70 % point, so the row is listed as missed.
 
