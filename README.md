@@ -57,7 +57,8 @@ step down pulls the rail to about 1 V until MRN has lowered GATE, and the rail t
 ## Results
 
 Every figure below comes from the run `signoff run signoff/jalon_clamp.toml` that `.ci/run` made on a clean
-clone of commit 8e35ef2 on 2026-12-25, with an empty HOME. The transistor figures come from the extracted
+clone of commit 8e35ef2 on 2026-12-25, with an empty HOME. The clean-clone run of ea42134, whose commits
+since change only documents and signoff/pending, gave the same figures. The transistor figures come from the extracted
 leaves (all four drawn leaves extracted, capacitance only, with the hand-computed wiring resistance of
 jalon_clamp.sp). The model bench's figures come from the Python model, which that bench fits from its own
 block runs of the same extracted leaves. Worst is the corner (and seed) that sets the figure. Only
@@ -257,7 +258,7 @@ release run at most 100 s, the whole signoff run at most 15 minutes on 8 cores.
 | model | 5 | tt | 94.2 |
 
 The whole clean-clone `.ci/run` of commit 8e35ef2 took 20 min 30 s of wall time on 8 cores and 139
-CPU-minutes of user time, with the leaves' own configurations, DRC, LVS, extraction, the three planted faults,
+CPU-minutes of user time (ea42134: 20 min 52 s and 140 CPU-minutes), with the leaves' own configurations, DRC, LVS, extraction, the three planted faults,
 the Python set-up and pytest. Revision 2's runs took 16 min 44 s to 28 min 6 s (110 to 186 CPU-minutes). The
 hold bench now sweeps only down (101 us of simulated time against 171 us), and the loop bench runs four
 levels with two loads. The release runs are inside their budget at 59 s, and the whole run misses its
