@@ -129,7 +129,10 @@ Revision 3 meets loop_ripple at every corner (0.027 to 0.044 V) and the stretch 
 under V_reg ends 20 to 47 ns after the step (handover), and the loop keeps about 110 degrees of margin with
 20 pF and 97 degrees or more with 1 nF on the rail. Without an event the regulator is off: REGN sits within 60 uV
 of a 1.32 V rail (reg_off), and a supply lifted to 1.45 V draws at most 2.2 uA (overshoot_current). The
-idle current fell from 0.28 to 0.06 uA at tt and from 4.37 to 0.42 uA at strong_hot. stair_level reads
+idle current fell from 0.28 to 0.06 uA at tt and from 4.37 to 0.42 uA at strong_hot. The rail's fastest
+climb after a staircase step (the stability bench's stair_climb_v_per_us, no row) reads 6.6 V/us at strong_hot
+to 29.4 V/us at weak_cold, over the architecture's budget of 10 V/us; the trigger did not fire again in any
+run, because the RC pull-up holds RC at the rail while the rail is below V_reg. stair_level reads
 1.995 V at weak_hot against its 2.0 V, the thinnest margin of the run. On a slow edge, such as the
 staircase's 10 ns edge or a 2 kV discharge into 20 pF, the full-gate rail stays under V_reg while RC rises,
 so the latch does not set and the regulator holds the clamp on alone. tlp_settled is missed at its low
