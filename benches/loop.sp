@@ -94,7 +94,7 @@ foreach level 5ma 20ma 500ma 1a
     let op_ok = 1
 
     * flag set, or the level fails without the transient stand-in
-    if (arm lt 0.8*rail) or (armb gt 0.2*rail)
+    if armed = 0
       let op_disarmed[idx] = 1
       echo "loop $level: the operating point came out disarmed (ARM $&arm V, ARMB $&armb V)"
       let op_ok = 0

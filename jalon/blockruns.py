@@ -212,7 +212,6 @@ HOLD_RATE_V_PER_S = 30e3
 
 def hold_deck():
     down_end = 1e-6 + (HOLD_TOP_V - HOLD_LOW_V) / HOLD_RATE_V_PER_S
-    stop = down_end
     return f"""
 * supply: fast edge to {HOLD_TOP_V:g} V, held, then down to {HOLD_LOW_V:g} V at 30 mV/us, through 0.1 Ohm
 Vsup sup 0 pwl(0 0 1n {HOLD_TOP_V:g} 1u {HOLD_TOP_V:g} {down_end:.6g} {HOLD_LOW_V:g})
@@ -222,8 +221,8 @@ Rsup sup rail 0.1
 .control
 set num_threads=1
 save v(vdd) i(vsense) v(xdut.xtrig.xstage.hold) v(xdut.gate)
-tran 1n {stop:.6g} 0 50n
-{END_CHECK.format(stop=f"{stop:.6g}")}
+tran 1n {down_end:.6g} 0 50n
+{END_CHECK.format(stop=f"{down_end:.6g}")}
 let isense = i(vsense)
 
 * latch set by the edge, and let go on the way down where HOLD falls through half the rail
@@ -263,8 +262,8 @@ set v_reg = failed
 set v_reg10 = failed
 if rel_found
   set rel_td = "$&rel_time"
-  meas tran isense_rel_max max isense from=$rel_td to={stop:.6g}
-  meas tran isense_rel_min min isense from=$rel_td to={stop:.6g}
+  meas tran isense_rel_max max isense from=$rel_td to={down_end:.6g}
+  meas tran isense_rel_min min isense from=$rel_td to={down_end:.6g}
   if isense_rel_max gt 10m and isense_rel_min lt 1m
     meas tran reg1 find v(vdd) when isense=1m fall=last td=$rel_td
     meas tran reg10 find v(vdd) when isense=10m fall=last td=$rel_td
