@@ -2,8 +2,9 @@ jalon-clamp datasheet
 =====================
 
 jalon-clamp is a power-rail ESD clamp for the 1.2 V core supply of SG13G2 chips. It is placed between the
-core's VDD and VSS, stays off while the rail is powered, and holds a 2 kV human-body-model discharge into the
-unpowered rail to 3.3 V or less. It needs no bias, enable or trim, and it has two ports.
+core's VDD and VSS and stays off while the rail is powered. On an unpowered rail that starts at 0 V it holds
+a 2 kV human-body-model discharge to 3.3 V or less. A discharge into a rail that starts higher is not held to
+3.3 V (see Operating range). It needs no bias, enable or trim, and it has two ports.
 
 An RC timer of 40 ns (50 kOhm of rppd and 0.79 pF of cap_cmim) sees the fast edge of a discharge. A first
 inverter turns that edge into the trigger, and a two-stage tapered driver turns on 7200 um of sg13_hv NMOS
@@ -99,9 +100,20 @@ shortest timer, and a strong clamp (ff MOS) fires most easily on a ramp with the
      - 125
      - wcs
 
-During a discharge the rail is unpowered, so the corner's supply acts only in the idd and leak benches. The
-ramp and release benches take the rail to 1.32 V, the top of the range, at every corner. Rows with samples
-add ten mismatch seeds at every corner.
+Every discharge bench but the release bench starts on an unpowered rail at 0 V, and the benches that power the
+rail set their own level, so the corner's supply acts only in the idd and leak benches. The ramp and release
+benches take the rail to 1.32 V, the top of the range, at every corner. The ramp bench feeds it through 1 Ohm,
+and the release bench through 1 Ohm and a 5 nH bond wire. The wire's inductance keeps the supply from taking
+the first nanoseconds of the discharge, so the discharge fires the trigger. Rows with samples add ten mismatch
+seeds at every corner.
+
+The 2 kV rating is for a discharge into an unpowered rail that starts at 0 V. A discharge into a rail that
+starts higher is not held to 3.3 V and fails that limit. Such a rail can be powered through a bond wire (as in
+the release bench), floating or still charged, or hit by a second discharge while it holds the first one's
+charge. The timer's node RC then starts at the rail, so INV1 raises TRIG only once the rail has climbed a PMOS
+threshold above its starting level. The trigger fires late, the arming flag does not set and the latch does
+not hold, so the array turns on only in part. The release bench's event starts on the powered rail, but its
+rows read only GATE's peak and the clamp current from 5 us after the event, not the rail's peak.
 
 Electrical characteristics
 --------------------------
@@ -248,8 +260,8 @@ a 1.32 V rail at every corner and seed) and GATE is held down. The overshoot ben
 1 us to 1.32 V, then lifts it to 1.45 V over 1 us and holds it there for 10 us. In the README's results run
 the clamp draws at most 2.2 uA over that time (strong_hot), against the row overshoot_current's 20 uA,
 and the figure is the leakage of the array and the divider at 1.45 V. Revision 2 drew 63 uA there at
-strong_hot, and at a seed whose V_reg lay under 1.45 V it would have held the supply at V_reg. A rise fast
-enough to fire the trigger (about 34 V/us at tt, see the map above) is treated as an event, and the clamp
+strong_hot, and at a seed whose V_reg lay under 1.45 V it would have held the supply at V_reg. A rise faster
+than the trigger threshold (about 34 V/us at tt, see the map above) fires the trigger, and the clamp
 then releases once the rail is back under V_reg.
 
 Drawn leaves
@@ -301,6 +313,9 @@ as a budget on R_bus, the VDD and VSS paths from the pads to the clamp added tog
 .. math::
 
    R_{bus} \le \frac{3.3\,V - 2.398\,V}{1.22\,A} = 0.74\,\Omega
+
+The budget holds for the 8.6 ns rise. With a 2 ns rise the clamp's own peak is already 3.197 V at weak_hot
+(hbm_fast_peak), which leaves about 0.1 V for the bus.
 
 The sum is pessimistic, because the peak at the clamp comes in the first nanosecond, while the network's
 current is still a fraction of its peak, and the current peaks later, when the rail sits well below its
