@@ -315,7 +315,7 @@ as a budget on R_bus, the VDD and VSS paths from the pads to the clamp added tog
    R_{bus} \le \frac{3.3\,V - 2.398\,V}{1.22\,A} = 0.74\,\Omega
 
 The budget holds for the 8.6 ns rise. With a 2 ns rise the clamp's own peak is already 3.197 V at weak_hot
-(hbm_fast_peak), which leaves about 0.1 V for the bus.
+(hbm_fast_peak on the extracted leaves, in the README's results run), which leaves about 0.1 V for the bus.
 
 The sum is pessimistic, because the peak at the clamp comes in the first nanosecond, while the network's
 current is still a fraction of its peak, and the current peaks later, when the rail sits well below its
